@@ -1,0 +1,50 @@
+Denvo power-up with no carrier, on a fast and a slow supply ramp
+
+.param ramp=1u
+* out must be within its limit of vref this long after rst falls
+.param settle_after=300u
+
+* SUPPLY
+vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+
+* BOARD
+vgenerator generator 0 0
+rsource generator board 50
+lmatch board rf 37.1n
+cpad rf 0 100f
+
+* RECEIVER
+.include ../ip/denvo_rx.spice
+xdut rf data 0 0 vdd vdd 0 denvo_rx
+cdata data 0 10f
+
+.control
+save v(vdd) v(data) v(xdut.rst) v(xdut.out) v(xdut.vref)
+set wr_singlescale
+set wr_vecnames
+
+* FAST RAMP
+tran 100n 4m uic
+linearize v(vdd) v(xdut.rst) v(data) v(xdut.out) v(xdut.vref)
+let vdd = v(vdd)
+let rst = v(xdut.rst)
+let data = v(data)
+let out = v(xdut.out)
+let vref = v(xdut.vref)
+wrdata powerup_fast.dat vdd rst data out vref
+destroy all
+
+* SLOW RAMP
+alterparam ramp=1m
+reset
+tran 100n 5m uic
+linearize v(vdd) v(xdut.rst) v(data) v(xdut.out) v(xdut.vref)
+let vdd = v(vdd)
+let rst = v(xdut.rst)
+let data = v(data)
+let out = v(xdut.out)
+let vref = v(xdut.vref)
+wrdata powerup_slow.dat vdd rst data out vref
+.endc
+
+.end

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it, working concrete cases through the budgets at the worst corner. Nine faults came from that first review (R1 to R9) and one more from a second reading of the plan (P1). Each row gives the failing case, its severity, the fix that the plan or the circuit now carries, and the test or run that covers it. A row whose covering test is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Upper band edge. The detector pole (238 kohm on 2.4 pF) in cascade with the OTA pole put the edge near 134 to 170 kHz at tt and 110 to 140 kHz at slow_cold, under 150 kHz.
+     - high
+     - Detector bias raised to 300 nA (119 kohm). The detector, filter and closed-loop OTA time constants are held to 0.80 us at tt and 0.96 us at slow_cold.
+     - ``band`` at every corner. The crossing runs come later.
+   * - R2
+     - Lower band edge at fast_hot. A pseudo-resistor of 1e11 ohm at tt falling two decades gives about 4 kHz with C2 = 40 fF.
+     - high
+     - Two series pseudo-resistor devices on each input, at least 8e11 ohm at tt, fast_hot value taken from .op, sweep from 10 mHz, gmin set below the pseudo-resistor's conductance.
+     - ``band`` at fast_hot. The crossing run at fast and hot with 1.08 V comes later.
+   * - R3
+     - CI time. At about 1 ms of CPU a time point, an 80 us pattern with 25 ps steps costs about 54 minutes a run.
+     - high
+     - Pattern of one idle bit, 101100 and one idle bit. RF steps only while the carrier is on, no global maximum step. Sensitivity from block benches and .noise. Faults aimed at rows with no RF transient.
+     - CPU time of each bench and of the CI run, recorded in the README.
+   * - R4
+     - RF amplitude overstated. With the detector node nearly open the diode sees 12.6 mV at -50 dBm, so the step is about 0.8 mV and the swing about 40 mV.
+     - medium
+     - Level table corrected. Rising trip at 18 mV, half the -50 dBm swing. Coupling MIM at least ten times the node capacitance.
+     - ``rx_typ`` prints swing_mv and ``detector`` prints step_mv. The model's detector conversion comes later.
+   * - R5
+     - Threshold mismatch counted only the input pairs. In weak inversion each mirror pair refers one to one, giving about 9.5 mV at 3 sigma against the 10 mV row.
+     - medium
+     - Every pair budgeted. Mirrors and loads in strong inversion on long channels or at least 40 um^2. Nominal is the rising trip at tt without mismatch. Trim step 2.5 mV.
+     - ``threshold`` and ``trim`` with 30 samples. A longer mismatch run as a make target comes later.
+   * - R6
+     - The band and threshold benches cannot reach det through the top cell, since .ac has no rectification and an AC source at the generator sees a high-pass.
+     - medium
+     - Those benches instantiate the leaves with a zero-DC probe source in series between the detector pair's det and the amplifier's det.
+     - ``band``, ``threshold`` and the band-edge tests in tests/measure.test.
+   * - R7
+     - Model agreement would compare a noisy model with silent transistors, moving the amplitude by 1.5 to 2.4 dB.
+     - medium
+     - Model noise off for the agreement case. One amplitude measurement (mean over the middle half of the 1 bit minus the idle mean) on both sides.
+     - The swing measurement's tests. The model bench comes later.
+   * - R8
+     - Power-up. The amplifier's inputs start uncharged, out rails and data stays high for about 40 ms at tt and 1 s at slow_cold, and data floats before ibias_cmp is up.
+     - medium
+     - rst from the bias block closes PMOS switches across the pseudo-resistors and holds data low until the bias has been good for a while.
+     - ``powerup`` at every corner (project rows powerup_quiet and powerup_settled).
+   * - R9
+     - Start-up figure. On a 1 ms ramp the beta multiplier cannot conduct until vdd is near 0.5 V, so a time counted from the ramp's start fails by definition.
+     - medium
+     - Start-up runs from vdd at 95 % of final to the last block current and vref within 10 % of settled. On the slow ramp the bias must already be within 10 % at the ramp's end.
+     - ``startup`` with both ramps. The slow ramp at fast and hot with 1.08 V comes with the crossing runs.
+   * - P1
+     - Slow supply ramp with no carrier. The bias is good halfway up a 1 ms ramp, so a 50 us delay releases rst near 0.76 V while the OTA is still starved. The rest of the ramp lifts out by about 40 mV against an 18 mV trip, and data sticks high until the pseudo-resistors recover.
+     - high
+     - rst is held for at least 1 ms after the bias is good at the fastest corner, so it outlasts a 1 ms ramp. ``powerup`` runs both ramps and judges out from 300 us after the release of rst.
+     - ``powerup`` at every corner, both ramps.

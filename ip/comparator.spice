@@ -1,0 +1,78 @@
+.subckt comparator in ref rst trim0 trim1 trim2 ibias data vdd vss
+
+* LOCAL MIRROR
+* strong inversion keeps the pin 0.4 to 0.6 V below vdd at every corner
+xm_diode ibias ibias vdd vdd sg13_lv_pmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* tail of three unit copies
+xm_tail_a tail ibias vdd vdd sg13_lv_pmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm_tail_b tail ibias vdd vdd sg13_lv_pmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm_tail_c tail ibias vdd vdd sg13_lv_pmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* INPUT PAIR
+* 17 and 10.5 um^2 at code 100 for about 0.9 mV sigma. The area is held down because the
+* gates load the amplifier's output, and the fingers stay narrow because wide ones lose
+* current density in this kit.
+* own well at the tail, which saves the body effect on headroom at 1.08 V
+xm_in drain_in in tail tail sg13_lv_pmos w=31u l=0.5u ng=31 ad=6.04p as=6.04p pd=44.08u ps=44.08u
+xm_ref drain_ref ref tail tail sg13_lv_pmos w=18u l=0.5u ng=18 ad=3.42p as=3.72p pd=24.84u ps=27.44u
+
+* TRIM SLICES
+* each slice moves its width from the ref side to the in side when its pin is high
+xm_slice0_in slice0_in in tail tail sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm_slice0_ref slice0_ref ref tail tail sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm_switch0_in drain_in trim0 slice0_in vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm_switch0_ref drain_ref trim0_inverted slice0_ref vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+xm_slice1_in slice1_in in tail tail sg13_lv_pmos w=2u l=0.5u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+xm_slice1_ref slice1_ref ref tail tail sg13_lv_pmos w=2u l=0.5u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+xm_switch1_in drain_in trim1 slice1_in vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm_switch1_ref drain_ref trim1_inverted slice1_ref vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+xm_slice2_in slice2_in in tail tail sg13_lv_pmos w=4u l=0.5u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+xm_slice2_ref slice2_ref ref tail tail sg13_lv_pmos w=4u l=0.5u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+xm_switch2_in drain_in trim2 slice2_in vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm_switch2_ref drain_ref trim2_inverted slice2_ref vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* trim pin inverters
+xm_invert0_p trim0_inverted trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm_invert0_n trim0_inverted trim0 vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm_invert1_p trim1_inverted trim1 vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm_invert1_n trim1_inverted trim1 vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm_invert2_p trim2_inverted trim2 vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm_invert2_n trim2_inverted trim2 vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* HYSTERESIS LOADS
+* 10 um^2 in strong inversion, about 0.5 mV each referred to the input
+xm_load_in drain_in drain_in vss vss sg13_lv_nmos w=0.5u l=20u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm_load_ref drain_ref drain_ref vss vss sg13_lv_nmos w=0.5u l=20u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* cross-coupled pair 4.4 % wider than the diodes for 4 mV of hysteresis
+xm_cross_in drain_in drain_ref vss vss sg13_lv_nmos w=0.522u l=20u ad=0.1775p as=0.1775p pd=1.724u ps=1.724u
+xm_cross_ref drain_ref drain_in vss vss sg13_lv_nmos w=0.522u l=20u ad=0.1775p as=0.1775p pd=1.724u ps=1.724u
+
+* SECOND STAGE
+* half the load length so the second stage switches early in the swing
+xm_second_n second drain_ref vss vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm_second_p second ibias vdd vdd sg13_lv_pmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* OUTPUT AND RESET HOLD
+xm_hold_p hold rst vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm_out_p data second hold vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm_out_n data second vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm_hold_n data rst vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* estimated wire loads
+cw_tail tail vss 4f
+cw_drain_in drain_in vss 3f
+cw_drain_ref drain_ref vss 3f
+cw_second second vss 2f
+cw_hold hold vss 1f
+cw_slice0_in slice0_in vss 1f
+cw_slice0_ref slice0_ref vss 1f
+cw_slice1_in slice1_in vss 1f
+cw_slice1_ref slice1_ref vss 1f
+cw_slice2_in slice2_in vss 1f
+cw_slice2_ref slice2_ref vss 1f
+cw_trim0_inverted trim0_inverted vss 1f
+cw_trim1_inverted trim1_inverted vss 1f
+cw_trim2_inverted trim2_inverted vss 1f
+.ends comparator

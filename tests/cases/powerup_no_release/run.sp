@@ -1,0 +1,3 @@
+powerup case
+.param vdd=1.2
+.param settle_after=300u
