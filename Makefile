@@ -13,6 +13,7 @@ test:
 # MAIN JOB
 rx:
 	signoff sim $(CONFIG) rx_typ --corner tt --samples 0
+	cat build/signoff/denvo.sim.rx_typ/spec/rx_typ/tt/post.log
 
 # ONE BENCH AT ONE CORNER
 bench:

@@ -48,6 +48,9 @@ Comparator
 Wide single fingers carry too little current
    A 30 um finger of sg13_lv_pmos carried about 0.7 nA/um in weak inversion against about 6 nA/um for a 4 um finger, so a pair built from one wide device per side tripped on the wrong side. Every pair and trim slice device is now made of 2 um fingers.
 
+The comparator falls late after a large swing
+   At -44 dBm out rises about 170 mV in a 1 bit and then falls back towards vref. It passes the 14 mV falling trip within 2 us, but data follows only 2 us later at tt and about 4 us later at slow_cold (``rx_corners``), so the 0 bit after the first 1 is sampled high and the pattern reads 111100. The cause is the hysteresis latch near its falling trip: the cross-coupled loads are only 4.4 % stronger than the diodes, so the net regenerative transconductance is a few percent of a load's, against about 150 fF on each drain node from the long loads. The overdrive that drives it is small, because out approaches its rest level with a slow tail of about 10 mV. The rising edge is not affected, since out overshoots the rising trip by more than 100 mV. This is open: smaller load gates, more first-stage current, or a falling trip placed further from out's rest level would each shorten it, and each must be held against the threshold budget and the power.
+
 Bias
 ----
 

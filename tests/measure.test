@@ -28,17 +28,23 @@ test rx-clean {the pattern read as sent, 40 mV of swing} -body {
     figures rx rx_clean
 } -match near -result {bit_errors 0 0 swing_mv 40.0 0.01 power_uw 2.9528 0.001}
 
+test rx-clean-bits {the bits as read} -body {
+    dict get [figures rx rx_clean] bits_read
+} -result 101100
+
 test rx-flipped {a 0 bit read as 1 is one error} -body {
-    dict get [figures rx rx_flipped] bit_errors
-} -result 1
+    set result [figures rx rx_flipped]
+    list [dict get $result bit_errors] [dict get $result bits_read]
+} -result {1 101110}
 
 test rx-glitch {a glitch in the first idle bit is a false start} -body {
     dict get [figures rx rx_glitch] bit_errors
 } -result 5
 
 test rx-silent {no rising edge loses all six bits} -body {
-    dict get [figures rx rx_silent] bit_errors
-} -result 6
+    set result [figures rx rx_silent]
+    list [dict get $result bit_errors] [dict exists $result bits_read]
+} -result {6 0}
 
 test rx-slow-bits {bits twice as long as the reader expects} -body {
     dict get [figures rx rx_slow_bits] bit_errors

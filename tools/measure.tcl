@@ -218,8 +218,8 @@ proc measure::max_between {times values from to} {
 # Reads data as a UART does: from the first rising edge after the frame starts,
 # each bit is sampled half a bit later and then once a bit. Data must stay low in
 # the idle bit before the pattern and in the one after it. A frame with no rising
-# edge at all has lost every bit.
-proc measure::bit_errors {times data threshold frame_start bit_time bits} {
+# edge at all has lost every bit. Returns the error count and the bits read.
+proc measure::read_bits {times data threshold frame_start bit_time bits} {
     set count [llength $bits]
     set record_end [lindex $times end]
     if {$record_end < $frame_start + ($count + 2) * $bit_time} {
@@ -237,10 +237,11 @@ proc measure::bit_errors {times data threshold frame_start bit_time bits} {
         set edge
     }]
     if {![llength $edges]} {
-        return [expr {$errors + $count}]
+        return [dict create errors [expr {$errors + $count}] bits {}]
     }
     set start [lindex $edges 0]
 
+    set read_bits {}
     set k 0
     foreach bit $bits {
         set sample [expr {$start + ($k + 0.5) * $bit_time}]
@@ -248,6 +249,7 @@ proc measure::bit_errors {times data threshold frame_start bit_time bits} {
             fail "bit [expr {$k + 1}] would be sampled at $sample, after the record"
         }
         set read [expr {[value_at $times $data $sample] >= $threshold}]
+        lappend read_bits $read
         if {$read != $bit} {
             incr errors
         }
@@ -259,7 +261,7 @@ proc measure::bit_errors {times data threshold frame_start bit_time bits} {
     if {$until > $after && [max_between $times $data $after $until] >= $threshold} {
         incr errors
     }
-    return $errors
+    return [dict create errors $errors bits $read_bits]
 }
 
 # Mean of out over the middle half of the first 1 bit, less its mean over the idle bit.
@@ -529,13 +531,19 @@ proc measure::bench {name folder} {
             set bits [pattern $params]
             set frame_start [param $params frame_start]
             set bit_time [param $params bit_time]
-            set errors [bit_errors $times [column $table data] [expr {$vdd / 2.0}] \
+            set reading [read_bits $times [column $table data] [expr {$vdd / 2.0}] \
                 $frame_start $bit_time $bits]
             set out [lmap o [column $table out] r [column $table vref] {expr {$o - $r}}]
             set swing [swing $times $out $frame_start $bit_time $bits]
             set frame_end [expr {$frame_start + ([llength $bits] + 2) * $bit_time}]
             set power [mean_between $times [column $table power] $frame_start $frame_end]
-            return [list bit_errors $errors swing_mv [expr {1e3 * $swing}] power_uw [expr {1e6 * $power}]]
+            set figures [list bit_errors [dict get $reading errors] swing_mv [expr {1e3 * $swing}] \
+                power_uw [expr {1e6 * $power}]]
+            # The bits as read, a digit each, where a start edge was found
+            if {[llength [dict get $reading bits]]} {
+                lappend figures bits_read [join [dict get $reading bits] ""]
+            }
+            return $figures
         }
         band {
             set table [read_table [file join $folder band.dat]]
@@ -628,7 +636,11 @@ proc measure::main {arguments} {
         exit 1
     }
     foreach {key value} $figures {
-        puts [format "%s = %.6g" $key $value]
+        if {$key eq "bits_read"} {
+            puts "$key = $value"
+        } else {
+            puts [format "%s = %.6g" $key $value]
+        }
     }
 }
 

@@ -1,0 +1,101 @@
+# Denvo
+
+Denvo is a 2.45 GHz on-off-keyed wake-up receiver, built as a hard macro on IHP SG13G2 for the always-on radio of a wearable patch. It runs from 1.08 to 1.32 V over 0 to 70 C and draws a few microwatts. A diode-connected NMOS envelope detector turns the matched RF input into a baseband step of under a millivolt, a capacitively coupled amplifier with pseudo-resistor feedback lifts it by about 34 dB inside a narrow band, and a hysteretic comparator slices it into a CMOS data bit. A replica detector with no RF input drives the amplifier's other input through a matched capacitor, so supply and bias drift of the detectors is common mode. A beta-multiplier reference biases the chain and holds it in reset while it starts.
+
+This is the first cut: every block is a transistor-level schematic, and none is drawn yet.
+
+```
+            board                          denvo_rx
+ 50 ohm ── series L, Q = 15 ──┬── rf ─▶ detector_pair ─ det ─▶ amplifier ─ out ─┬─▶ comparator ─▶ data
+           pad and ESD 100 fF ┘          signal, replica ─ rep ─▶ OTA, C1, C2,  ◀ fb ┘    ▲    ▲
+                                                ▲                 pseudo-R       ▲ vref, rst   trim0..2
+                                                └────────────── bias ────────────┴──────┘
+                                        beta multiplier, start-up, rst timer, vref, three current outputs
+```
+
+## Ports
+
+| port | direction | use |
+|---|---|---|
+| rf | input | RF after the board's L-C match, DC blocked inside |
+| data | output | CMOS level, high while the carrier is on, held low during start-up |
+| trim0, trim1, trim2 | input | static comparator trim code, tied to vdd or vss; 100 is the untrimmed default |
+| vdd, vss | supply | 1.08 to 1.32 V; ground and substrate |
+
+## Results
+
+All figures are from the schematic (no block is drawn yet), simulated by `signoff sim signoff/denvo.toml BENCH` on this commit's netlists with the kit's corner models. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). Mismatch rows use 30 fixed-seed samples at tt.
+
+| figure | limit | tt | slow_cold | fast_hot | bench |
+|---|---|---|---|---|---|
+| bit errors, -50 dBm pattern | 0 | 0 | | | rx_typ |
+| supply power while receiving | at most 4.0 uW | 3.43 uW | | | rx_typ |
+| out swing, -50 dBm | reported | 38.4 mV | | | rx_typ |
+| input S11 at 2.45 GHz | reported | -40.2 dB | | | rx_typ |
+| bit errors, -44 dBm pattern | 0 | **2** | **2** | 0 | rx_corners |
+| out swing, -44 dBm | reported | 164 mV | 185 mV | 136 mV | rx_corners |
+| supply power, -44 dBm | reported | 3.45 uW | 2.28 uW | 5.32 uW | rx_corners |
+| amplifier gain | reported | 34.5 dB | 26.7 dB | 34.3 dB | band |
+| lower -3 dB edge | at most 1 kHz | 166 Hz | 21 Hz | 859 Hz | band |
+| upper -3 dB edge | at least 150 kHz | 197 kHz | **135 kHz** | 246 kHz | band |
+| phase margin | at least 60 deg | 117 deg | 134 deg | 113 deg | loop |
+| unity-gain frequency of the loop | reported | 306 kHz | 0.05 kHz | 341 kHz | loop |
+| bias start-up after a supply ramp | at most 100 us | 26 us | 33 us | 45 us | startup |
+| false data edges at power-up, both ramps | 0 | 0 | 0 | 0 | powerup |
+| out against vref, 300 us after rst falls | at most 5 mV | 3.8 mV | 0.5 mV | 1.4 mV | powerup |
+| threshold error before trim, mean and 3 sigma | within 10 mV | -8.0 to 7.4 mV | | | threshold |
+| threshold error, best of eight codes (stretch) | within 5 mV | -2.1 to 2.3 mV | | | trim |
+
+S11 came out far better than the near-open match of the plan. By our estimate the detector's 23.5 kohm filter resistor, which C1 holds at RF ground, loads the rf node to about 27 kohm, and with the inductor's 38 ohm of loss the board then sees close to 50 ohm.
+
+Two rows are missed and stand in `signoff/pending`. At -44 dBm the comparator's falling edge lags the amplifier output by 2 to 4 us at tt and slow_cold, so the 0 bit after the first 1 is read as 1. The upper band edge at slow_cold is 135 kHz. At that corner the amplifier's steady state has its tail out of saturation, so the closed-loop gain is low and the loop gain stays under one in the band, and the phase margin there is read at a crossing near 50 Hz (doc/design_notes.rst). The model rows (estimated sensitivity and model agreement) wait for the model. Rows that the specification places on the extracted core (decoding at -50 dBm and the threshold error) are judged on the schematic until the blocks are drawn.
+
+## Running it
+
+The main job decodes the -50 dBm pattern at typical and prints the bit errors, the swing at out, the supply power and S11:
+
+    make rx
+
+The project's own tests (the measurements on waveforms with known answers):
+
+    make test
+
+One bench at one corner, for design work:
+
+    make bench BENCH=band CORNER=slow_cold
+
+The whole sign-off, as CI runs it:
+
+    make signoff
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on this machine. It runs the benches at every corner and mismatch sample, holds each figure to the specification and plants the faults in `signoff/denvo.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+
+It also needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT` (PSP 103 through OSDI), tclsh 8.6 with tcltest, and make. `.ci/run` installs tclsh, make and ngspice from Debian's packages where they are missing, and stops with a message if `signoff` or the kit is not there.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| ip/ | one SPICE subcircuit a block, and the top cell denvo_rx |
+| bench/ | plain ngspice decks, one a bench |
+| tools/ | measure.tcl (bit reading, swing, band edges, loop gain, start-up, trip level) and trim.tcl (the trim search) |
+| tests/ | tcltest suites, their cases and the planted faults |
+| signoff/ | the locked limits, the configuration and the pending list |
+| doc/ | design review, design notes |
+
+## Simulation time
+
+The receiver benches carry the carrier for 24 us of the frame, and ngspice's truncation error holds the step near 15 ps while it is on. CPU times on this machine, one ngspice thread each:
+
+| bench | CPU time a corner |
+|---|---|
+| rx_typ, rx_corners | about 33 min, 1.2 million time points |
+| band, loop | under 10 s |
+| startup | about 30 s |
+| powerup | about 1 min |
+| threshold | about 6 s a sample |
+| trim | about 35 s a sample |
+
+The whole CI run took CI_TIME on 8 cores.
