@@ -17,7 +17,8 @@ xm_in drain_in in tail tail sg13_lv_pmos w=31u l=0.5u ng=31 ad=6.04p as=6.04p pd
 xm_ref drain_ref ref tail tail sg13_lv_pmos w=18u l=0.5u ng=18 ad=3.42p as=3.72p pd=24.84u ps=27.44u
 
 * TRIM SLICES
-* each slice moves its width from the ref side to the in side when its pin is high
+* Each slice moves its width from the ref side to the in side when its pin is high.
+* The NMOS drain switches are small because they carry a few nA and sit at the loads' low level.
 xm_slice0_in slice0_in in tail tail sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm_slice0_ref slice0_ref ref tail tail sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm_switch0_in drain_in trim0 slice0_in vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -33,7 +34,7 @@ xm_slice2_ref slice2_ref ref tail tail sg13_lv_pmos w=4u l=0.5u ng=4 ad=0.76p as
 xm_switch2_in drain_in trim2 slice2_in vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xm_switch2_ref drain_ref trim2_inverted slice2_ref vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* trim pin inverters
+* trim pin inverters, small since the pins are static
 xm_invert0_p trim0_inverted trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xm_invert0_n trim0_inverted trim0 vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xm_invert1_p trim1_inverted trim1 vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -55,6 +56,7 @@ xm_second_n second drain_ref vss vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p
 xm_second_p second ibias vdd vdd sg13_lv_pmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * OUTPUT AND RESET HOLD
+* A NOR of second and rst at minimum drive, since data loads only a few fF
 xm_hold_p hold rst vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm_out_p data second hold vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm_out_n data second vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
