@@ -2,7 +2,7 @@
 
 Denvo is a 2.45 GHz on-off-keyed wake-up receiver, built as a hard macro on IHP SG13G2 for the always-on radio of a wearable patch. It runs from 1.08 to 1.32 V over 0 to 70 C and draws a few microwatts. A diode-connected NMOS envelope detector turns the matched RF input into a baseband step of under a millivolt, a capacitively coupled amplifier with pseudo-resistor feedback lifts it by about 34 dB inside a narrow band, and a hysteretic comparator slices it into a CMOS data bit. A replica detector with no RF input drives the amplifier's other input through a matched capacitor, so supply and bias drift of the detectors is common mode. A beta-multiplier reference biases the chain and holds it in reset while it starts.
 
-This is the first cut: every block is a transistor-level schematic, and none is drawn yet.
+This is the first cut: every block is a transistor-level schematic, and none is drawn yet. The chain carries a 130 nm design to SG13G2, the receiver of the master's dissertation "Direct-Conversion Receiver Integrated in CMOS Technology for Ultra-Low-Power Applications" (Universidade Federal Rural do Semi-Árido, 2023), section 3.1, "Proposed system".
 
 ```
             board                          denvo_rx
@@ -24,7 +24,7 @@ This is the first cut: every block is a transistor-level schematic, and none is 
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), simulated by `signoff sim signoff/denvo.toml BENCH` on this commit's netlists with the kit's corner models. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). Mismatch rows use 30 fixed-seed samples at tt.
+All figures are from the schematic (no block is drawn yet), simulated by `signoff sim signoff/denvo.toml BENCH` with the kit's corner models. The CI run on a clean clone of commit fd04c65, whose netlists are this commit's, gave the same figures in build/signoff/denvo/spec/table.md. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). Mismatch rows use 30 fixed-seed samples at tt.
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -87,15 +87,15 @@ It also needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT` (PSP 103 through
 
 ## Simulation time
 
-The receiver benches carry the carrier for 24 us of the frame, and ngspice's truncation error holds the step near 15 ps while it is on. CPU times on this machine, one ngspice thread each:
+The receiver benches carry the carrier for 24 us of the frame, and ngspice's truncation error holds the step near 15 ps while it is on. Times on this machine, one ngspice thread a run, from the CI run of commit fd04c65 and the design runs before it:
 
-| bench | CPU time a corner |
+| bench | time a corner |
 |---|---|
-| rx_typ, rx_corners | about 33 min, 1.2 million time points |
+| rx_typ, rx_corners | 36 to 38 min, 1.2 million time points |
 | band, loop | under 10 s |
 | startup | about 30 s |
-| powerup | about 1 min |
+| powerup | about 2 min |
 | threshold | about 6 s a sample |
 | trim | about 35 s a sample |
 
-The whole CI run took CI_TIME on 8 cores.
+The whole CI run took 2269 s (38 min) on 8 cores, set by the four receiver runs, which run side by side. On 2 cores we expect them to run two at a time, which by this estimate (not run) takes CI to about 90 minutes.
