@@ -28,7 +28,7 @@ A back-to-back pseudo-resistor blocks the gate current
    Two PMOS devices facing each other leave no forward path for the few pA that the input pair's gates tunnel into inn and inp, so those nodes rose by about a volt at tt. Both devices of each pseudo-resistor now take gate and well from the fb or vref end, so the gate current flows forward through them.
 
 The pseudo-resistor is set by the gate current, not by its length
-   At the operating point the input pair's gate current (1.1 pA at tt, 3.6 pA at fast_hot with 5 um^2 a side) holds each pseudo-resistor near n U_T / I, about 2.3e10 ohm at tt against 4.8e11 ohm at zero current. The lower band edge follows the leakage, so the input pair was cut from the planned 40 um^2 to 5 um^2 a side, which keeps f_low below 1 kHz at fast_hot (859 Hz, ``band``) and costs offset (2.1 mV sigma at out, 50 samples at tt).
+   At the operating point the input pair's gate current (1.1 pA at tt, 3.6 pA at fast_hot with 5 um^2 a side) holds each pseudo-resistor near n U_T / I, about 2.3e10 ohm at tt against 4.8e11 ohm at zero current. The lower band edge follows the leakage, so the input pair was cut from the planned 40 um^2 to 5 um^2 a side, which keeps f_low below 1 kHz at fast_hot (859 Hz, ``band``) and costs offset (2.1 mV sigma at out, from a 50-sample scratch run of the amplifier at tt that is not kept as a bench).
 
 The default abstol passed wrong operating points
    With abstol at 1 pA ngspice accepted operating points that broke KCL at inn and inp by several pA, as large as the gate current itself. All benches run with abstol=1e-14 and rshunt=1e15.

@@ -46,7 +46,7 @@ All figures are from the schematic (no block is drawn yet), simulated by `signof
 | threshold error before trim, mean and 3 sigma | within 10 mV | -8.0 to 7.4 mV | | | threshold |
 | threshold error, best of eight codes (stretch) | within 5 mV | -2.1 to 2.3 mV | | | trim |
 
-S11 came out far better than the near-open match of the plan. By our estimate the detector's 23.5 kohm filter resistor, which C1 holds at RF ground, loads the rf node to about 27 kohm, and with the inductor's 38 ohm of loss the board then sees close to 50 ohm.
+S11 came out far better than the near-open node that the signal plan assumed. By our estimate the detector's 23.5 kohm filter resistor, which C1 holds at RF ground, loads the rf node to about 27 kohm, and with the inductor's 38 ohm of loss the board then sees close to 50 ohm.
 
 Two rows are missed and stand in `signoff/pending`. At -44 dBm the comparator's falling edge lags the amplifier output by 2 to 4 us at tt and slow_cold, so the 0 bit after the first 1 is read as 1. The upper band edge at slow_cold is 135 kHz. At that corner the amplifier's steady state has its tail out of saturation, so the closed-loop gain is low and the loop gain stays under one in the band, and the phase margin there is read at a crossing near 50 Hz (doc/design_notes.rst). The model rows (estimated sensitivity and model agreement) wait for the model. Rows that the specification places on the extracted core (decoding at -50 dBm and the threshold error) are judged on the schematic until the blocks are drawn.
 
