@@ -1,12 +1,18 @@
 comparator bench: trips, hysteresis, delay, supply and trim codes
 
 .param code0=0 code1=0 code2=1
+* Each run ramps the supply at zero time, and the test signals start once rst from
+* the bias block has fallen at every corner.
+.param start=2.5m
 
-* SUPPLY AND REFERENCE
-vsupply vdd 0 {vdd}
-vground vss 0 0
-vref ref 0 0.45
-ibias ibias 0 50n
+* SUPPLY AND BIAS
+* The bias block gives ibias, ref and rst. Its other two outputs end in the diodes
+* that the detector pair and the amplifier present. vmeter measures the comparator's own supply.
+vsupply vdd 0 pwl(0 0 1u {vdd})
+vmeter vdd vdd_comparator 0
+xbias vdd 0 ref rst ibias_det ibias_amp ibias bias
+xload_det ibias_det ibias_det vdd vdd sg13_lv_pmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xload_amp ibias_amp ibias_amp vdd vdd sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * TRIM PINS
 vtrim0 trim0 0 {vdd*code0}
@@ -14,37 +20,41 @@ vtrim1 trim1 0 {vdd*code1}
 vtrim2 trim2 0 {vdd*code2}
 
 * STIMULUS
-* rst is high for 30 us while in sits 60 mV above ref, then in ramps up to 40 mV and down, then steps to 40 mV
-vrst rst 0 pwl(0 {vdd} 30u {vdd} 30.1u 0)
-vin in ref pwl(0 60m 15u 60m 20u 0 50u 0 250u 40m 450u 0 500u 0 500.01u 40m 520u 40m 520.01u 0)
+* in sits 60 mV above ref while rst is high, then ramps to 40 mV and back, then steps to 40 mV
+vin in ref pwl(0 60m {start-100u} 60m {start-95u} 0 {start+50u} 0 {start+250u} 40m {start+450u} 0
++ {start+500u} 0 {start+500.01u} 40m {start+520u} 40m {start+520.01u} 0)
 
-xdut in ref rst trim0 trim1 trim2 ibias data vdd vss comparator
-cdata data vss 10f
+xdut in ref rst trim0 trim1 trim2 ibias data vdd_comparator 0 comparator
+cdata data 0 10f
 
 .control
-save v(data) v(in) v(ref) v(vdd) i(vsupply)
-let ramp_start = 50u
-let ramp_peak = 250u
-let ramp_end = 450u
-let step_end = 500.01u
+save v(data) v(in) v(ref) v(vdd) v(rst) i(vmeter)
+* windows at start plus 50, 250, 450 and 500 us
+let ramp_start = 2.55m
+let ramp_peak = 2.75m
+let ramp_end = 2.95m
+let step_end = 3.00001m
 
 * NOMINAL CODE 100
-tran 20n 530u
-let half = v(vdd)[0] / 2
+tran 50n 3.03m uic
+let half = v(vdd)[length(time) - 1] / 2
 set half = "$&half"
-meas tran held_data_v max v(data) from=1u to=29u
+meas tran rst_release when v(rst)=$half fall=1
+meas tran held_data_v max v(data) from=10u to=1m
 meas tran t_rise when v(data)=$half rise=1 from=$&ramp_start to=$&ramp_peak
 meas tran t_fall when v(data)=$half fall=1 from=$&ramp_peak to=$&ramp_end
 meas tran t_data when v(data)=$half rise=1 from=$&step_end
-meas tran supply_a avg i(vsupply) from=40u to=48u
-meas tran supply_high_a avg i(vsupply) from=510u to=519u
+meas tran supply_a avg i(vmeter) from=2.54m to=2.548m
+meas tran supply_high_a avg i(vmeter) from=3.01m to=3.019m
 let rise_trip_mv = 40 * (t_rise - ramp_start) / (ramp_peak - ramp_start)
 let fall_trip_mv = 40 - 40 * (t_fall - ramp_peak) / (ramp_end - ramp_peak)
 let hysteresis_mv = rise_trip_mv - fall_trip_mv
 let delay_us = (t_data - step_end) * 1e6
-let supply_ua = -supply_a * 1e6 - 0.05
-let supply_high_ua = -supply_high_a * 1e6 - 0.05
+* both include the 50 nA mirror input at ibias, which the budget counts as the bias block's
+let supply_ua = supply_a * 1e6
+let supply_high_ua = supply_high_a * 1e6
 let held_data_mv = held_data_v * 1000
+let rst_release_us = rst_release * 1e6
 echo "rise_trip_mv = $&rise_trip_mv"
 echo "fall_trip_mv = $&fall_trip_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
@@ -52,6 +62,7 @@ echo "delay_us = $&delay_us"
 echo "supply_ua = $&supply_ua"
 echo "supply_high_ua = $&supply_high_ua"
 echo "held_data_mv = $&held_data_mv"
+echo "rst_release_us = $&rst_release_us"
 
 * TRIM CODES
 foreach code 0 1 2 3 4 5 6 7
@@ -62,7 +73,7 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam code1 = $&bit1
   alterparam code2 = $&bit2
   reset
-  tran 50n 260u
+  tran 50n 2.76m uic
   meas tran t_trip when v(data)=$half rise=1 from=$&ramp_start to=$&ramp_peak
   let trip_mv = 40 * (t_trip - ramp_start) / (ramp_peak - ramp_start)
   echo trip_code{$code}_mv = $&trip_mv

@@ -1,16 +1,30 @@
 detector pair, keyed 2.45 GHz carrier at -50 dBm
 
+.include leaves_nodeset.inc
+
 * SUPPLY AND BIAS
+* vmeter measures the pair's own supply
 vsupply vdd 0 {vdd}
-isink ibias_det 0 50n
+vmeter vdd vdd_pair 0
+xbias vdd 0 vref rst ibias_det ibias_amp ibias_cmp bias
 
-xdut rf ibias_det det rep vdd 0 detector_pair
+* PAIR AND ITS LOAD
+* The amplifier and the comparator behind it load det and rep as in the receiver.
+xdetector rf ibias_det det_amplifier rep vdd_pair 0 detector_pair
+xamplifier det_amplifier rep out out vref rst ibias_amp vdd 0 amplifier
+xcomparator out vref rst 0 0 vdd ibias_cmp data vdd 0 comparator
+cdata data 0 10f
 
-* AMPLIFIER INPUT LOADS
-* 40u x 40u is 2.406 pF at typical, the amplifier's C1
-xload_det det virtual_ground cap_cmim w=40u l=40u
-xload_rep rep virtual_ground cap_cmim w=40u l=40u
-vvirtual virtual_ground 0 0.45
+* TOP-LEVEL WIRE LOADS
+cw_det det_amplifier 0 4f
+cw_rep rep 0 4f
+cw_out out 0 6f
+cw_vref vref 0 12f
+cw_rst rst 0 12f
+cw_ibias_det ibias_det 0 8f
+cw_ibias_amp ibias_amp 0 6f
+cw_ibias_cmp ibias_cmp 0 8f
+cw_data data 0 3f
 
 * BOARD NETWORK
 .param carrier = 2.45g
@@ -31,26 +45,28 @@ rloss loss rf {omega * lmatch / 15}
 cpad rf 0 100f
 
 .control
-save v(det) v(rep) i(vsupply)
+save v(det_amplifier) v(rep) i(vmeter)
 
 * IDLE
 * The carrier keys after this run ends, so it takes long steps.
 tran 5n 1u
-meas tran det_dc_v avg v(det) from=0.5u to=1u
+meas tran det_dc_v avg v(det_amplifier) from=0.5u to=1u
 meas tran rep_dc_v avg v(rep) from=0.5u to=1u
-meas tran det_first find v(det) at=0
-meas tran supply avg i(vsupply) from=0.5u to=1u
+meas tran det_first find v(det_amplifier) at=0
+meas tran supply avg i(vmeter) from=0.5u to=1u
 set det_rest = $&det_dc_v
 set rep_rest = $&rep_dc_v
 let offset_mv = 1000 * (det_dc_v - rep_dc_v)
 let idle_drift_uv = 1e6 * (det_dc_v - det_first)
-* The 50 nA of the sink passes through the pair but belongs to the bias block.
-let supply_ua = -1e6 * supply - 0.05
+* includes the 50 nA mirror input at ibias_det, which the budget counts as the bias block's
+let supply_ua = 1e6 * supply
 echo "offset_mv = $&offset_mv"
 echo "idle_drift_uv = $&idle_drift_uv"
 echo "supply_ua = $&supply_ua"
 
 * CARRIER ON
+* The time constant of the step is not measured here, because C1 into the OTA's
+* feedback makes det move in two steps. The band bench measures the cascade.
 * Gear at 20 ps damps the carrier by 8 % and reads the step 14 % low.
 * The trapezoidal rule stays within 1 % of a 2.5 ps reference at the same cost.
 alterparam t_on = 20n
@@ -58,21 +74,16 @@ reset
 option method=trap
 tran 20p 3.02u 0 20p
 rusage trantime tranpoints
-meas tran det_carrier avg v(det) from=2.02u to=3.02u
+meas tran det_carrier avg v(det_amplifier) from=2.02u to=3.02u
 meas tran rep_carrier avg v(rep) from=2.02u to=3.02u
 let step = $det_rest - det_carrier
-let level_63 = $det_rest - 0.632 * step
-meas tran cross_63 when v(det)=$&level_63 fall=1
 let step_mv = 1000 * step
-* counted from the middle of the keying edge
-let tau_us = 1e6 * (cross_63 - 30e-9)
 let rep_shift_uv = 1e6 * ($rep_rest - rep_carrier)
 echo "step_mv = $&step_mv"
-echo "tau_us = $&tau_us"
 echo "rep_shift_uv = $&rep_shift_uv"
 
 * NOISE
-noise v(det,rep) vac lin 1 10k 10k
+noise v(det_amplifier,rep) vac lin 1 10k 10k
 let noise_nv_rthz = 1e9 * onoise_spectrum
 echo "noise_nv_rthz = $&noise_nv_rthz"
 .endc
