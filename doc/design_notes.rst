@@ -28,7 +28,7 @@ A back-to-back pseudo-resistor blocks the gate current
    Two PMOS devices facing each other leave no forward path for the few pA that the input pair's gates tunnel into inn and inp, so those nodes rose by about a volt at tt (scratch). Both devices of each pseudo-resistor now take gate and well from the fb or vref end, so the gate current flows forward through them.
 
 The pseudo-resistor is set by the gate current, not by its length
-   At the operating point the input pair's gate current (1.1 pA at tt, 3.6 pA at fast_hot with 5 um^2 a side) holds each pseudo-resistor near n U_T / I, about 2.3e10 ohm at tt against 4.8e11 ohm at zero current. The lower band edge follows the leakage, so the input pair was cut from the planned 40 um^2 to 5 um^2 a side, which keeps f_low below 1 kHz at fast_hot (859 Hz, ``band``) and costs offset (2.1 mV sigma at out, from a 50-sample scratch run of the amplifier at tt that is not kept as a bench).
+   At the operating point the input pair's gate current (1.1 pA at tt, 3.6 pA at fast_hot with 5 um^2 a side, scratch .op runs) holds each pseudo-resistor near n U_T / I, about 2.3e10 ohm at tt against 4.8e11 ohm at zero current (scratch). The lower band edge follows the leakage, so the input pair was cut from the planned 40 um^2 to 5 um^2 a side, which keeps f_low below 1 kHz at fast_hot (859 Hz, ``band``) and costs offset (2.1 mV sigma at out, from a 50-sample scratch run of the amplifier at tt that is not kept as a bench).
 
 The default abstol passed wrong operating points
    With abstol at 1 pA ngspice accepted operating points that broke KCL at inn and inp by several pA, as large as the gate current itself. All benches run with abstol=1e-14 and rshunt=1e15.
@@ -37,19 +37,19 @@ A long single NMOS cost a dB of gain
    A single long lv NMOS shows an Early voltage near 10 V at 0.4 uA, which took the closed-loop gain down to 33.2 dB (scratch, tt). Each mirror device is now a 0.5u/16u device under a 4u/4u device on the same gate, which reaches about 45 V.
 
 The comparator's input set the upper band edge
-   The first comparator's input pair (68 and 42 um^2) loaded out with 125 fF and held f_high near 125 kHz at every corner. The pair was cut to 17 and 10.5 um^2 in 1u/0.5u fingers, which brought f_high to 197 kHz at tt and 246 kHz at fast_hot. The comparator's own offset roughly doubles, which the threshold budget still holds (``threshold``, 30 samples).
+   The first comparator's input pair (68 and 42 um^2) loaded out with about 125 fF and held f_high near 125 kHz at every corner (``band`` with that comparator). The pair was cut to 17 and 10.5 um^2 in 1u/0.5u fingers, which brought f_high to 197 kHz at tt and 246 kHz at fast_hot. The comparator's own offset roughly doubles, which the threshold budget still holds (``threshold``, 30 samples).
 
 The tail leaves saturation at slow_cold
-   At slow_cold the pseudo-resistors carry 0.4 pA with almost no channel current of their own, so their forward drop lifts inn and inp 124 mV above fb and vref. With vdd at 1.08 V the tail source then runs out of headroom, the OTA's gain falls, the closed-loop gain drops to 26.7 dB and f_high to 135 kHz (``band`` at slow_cold). The drift takes a time constant near 0.15 s after rst falls, so the receiver decodes well before it completes, but the steady state misses band_high. The loop gain in that state stays below one in the band, so ``loop`` at slow_cold finds its only crossing near 50 Hz. This is open: a lower vref, a tail with less drop, or a pseudo-resistor biased from its own gate would each give back headroom.
+   At slow_cold the pseudo-resistors carry 0.4 pA with almost no channel current of their own, so their forward drop lifts inn and inp about 124 mV above fb and vref (pseudo_drop_mv of ``band`` at slow_cold). With vdd at 1.08 V the tail source then runs out of headroom, the OTA's gain falls, the closed-loop gain drops to 26.7 dB and f_high to 135 kHz (``band`` at slow_cold). By our estimate from the operating-point resistance and C1 plus C2, the drift takes a time constant near 0.15 s after rst falls, so the receiver decodes well before it completes, but the steady state misses band_high. The loop gain in that state stays below one in the band, so ``loop`` at slow_cold finds its only crossing near 50 Hz. This is open: a lower vref, a tail with less drop, or a pseudo-resistor biased from its own gate would each give back headroom.
 
 Comparator
 ----------
 
 Wide single fingers carry too little current
-   In scratch runs a 30 um finger of sg13_lv_pmos carried about 0.7 nA/um in weak inversion against about 6 nA/um for a 4 um finger, so a pair built from one wide device per side tripped on the wrong side. Every pair and trim slice device is now made of 2 um fingers.
+   In scratch runs a 30 um finger of sg13_lv_pmos carried about 0.7 nA/um in weak inversion against about 6 nA/um for a 4 um finger, so a pair built from one wide device per side tripped on the wrong side. Every pair and trim slice device is now made of narrow fingers, 1 um since the pair was cut for load capacitance.
 
 The comparator falls late after a large swing
-   At -44 dBm out rises about 170 mV in a 1 bit and then falls back towards vref. It passes the 14 mV falling trip within 2 us, but data follows only 2 us later at tt and about 4 us later at slow_cold (``rx_corners``), so the 0 bit after the first 1 is sampled high and the pattern reads 111100. The cause is the hysteresis latch near its falling trip: the cross-coupled loads are only 4.4 % stronger than the diodes, so the net regenerative transconductance is a few percent of a load's, against about 150 fF on each drain node from the long loads. The overdrive that drives it is small, because out approaches its rest level with a slow tail of about 10 mV. The rising edge is not affected, since out overshoots the rising trip by more than 100 mV. This is open: smaller load gates, more first-stage current, or a falling trip placed further from out's rest level would each shorten it, and each must be held against the threshold budget and the power.
+   At -44 dBm out rises about 170 mV in a 1 bit and then falls back towards vref. It passes the 14 mV falling trip within 2 us, but data follows only 2 us later at tt and about 4 us later at slow_cold (``rx_corners``), so the 0 bit after the first 1 is sampled high and the pattern reads 111100. The cause is the hysteresis latch near its falling trip: the cross-coupled loads are only 4.4 % stronger than the diodes, so the net regenerative transconductance is a few percent of a load's, against about 150 fF on each drain node from the long loads (our estimate from the gate areas). The overdrive that drives it is small, because out approaches its rest level with a slow tail of about 10 mV. The rising edge is not affected, since out overshoots the rising trip by more than 100 mV. This is open: smaller load gates, more first-stage current, or a falling trip placed further from out's rest level would each shorten it, and each must be held against the threshold budget and the power.
 
 Bias
 ----
@@ -64,7 +64,7 @@ rst release disturbed the bias
    The first latch pulled the timer MIM to vdd, and the large timer PMOS coupled the edge into bias_p, moving the currents by 12 % (scratch). The latch now acts on the detect node.
 
 The output current spreads over the corners
-   The outputs give 37 nA at slow_cold and 69 nA at fast_hot against 50 nA at tt (``startup``). The PTAT core and rppd account for most of it, and about 5 % comes from vdd through the output drains. This is open; a cascode on the outputs would remove the supply part.
+   The outputs give 37 nA at slow_cold and 69 nA at fast_hot against 50 nA at tt (scratch version of ``startup`` with the bias block alone on diode loads). The PTAT core and rppd account for most of it, and about 5 % comes from vdd through the output drains. This is open; a cascode on the outputs would remove the supply part.
 
 rst latched low during a slow ramp
    On the 1 ms ramp the latch NMOS won against the weak detect pull-up near 0.24 V of supply, so rst fell early. The detect pull-up is now wide and short (2u/0.5u) and the latch weak (0.15u/5u).
