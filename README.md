@@ -24,7 +24,7 @@ This is the first cut: every block is a transistor-level schematic, and none is 
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), simulated by `signoff sim signoff/denvo.toml BENCH` with the kit's corner models. The CI run on a clean clone of commit fd04c65, whose netlists are this commit's, gave the same figures in build/signoff/denvo/spec/table.md. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). Mismatch rows use 30 fixed-seed samples at tt.
+All figures are from the schematic (no block is drawn yet), simulated by `signoff sim signoff/denvo.toml BENCH` with the kit's corner models. The CI run on a clean clone of commit 78f7ff4, whose netlists and benches are this commit's, gave the same figures in build/signoff/denvo/spec/table.md. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). Mismatch rows use 30 fixed-seed samples at tt.
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ It also needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT` (PSP 103 through
 
 ## Simulation time
 
-The receiver benches carry the carrier for 24 us of the frame, and ngspice's truncation error holds the step near 15 ps while it is on. Times on this machine, one ngspice thread a run, from the CI run of commit fd04c65 and the design runs before it:
+The receiver benches carry the carrier for 24 us of the frame, and ngspice's truncation error holds the step near 15 ps while it is on. Times on this machine, one ngspice thread a run, from the CI run of commit 78f7ff4 and the design runs before it:
 
 | bench | time a corner |
 |---|---|
@@ -98,4 +98,4 @@ The receiver benches carry the carrier for 24 us of the frame, and ngspice's tru
 | threshold | about 6 s a sample |
 | trim | about 35 s a sample |
 
-The whole CI run took 2269 s (38 min) on 8 cores, set by the four receiver runs, which run side by side. On 2 cores we expect them to run two at a time, which by this estimate (not run) takes CI to about 90 minutes.
+The whole CI run took 2350 s (39 min) on 8 cores, set by the four receiver runs, which run side by side. On 2 cores we expect them to run two at a time, which by this estimate (not run) takes CI to about 90 minutes.
