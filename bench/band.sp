@@ -1,58 +1,37 @@
 Denvo amplifier band through the series probe, detector pair in front
 
-.include leaves_nodeset.inc
-
-* SUPPLY AND BIAS
-vsupply vdd 0 {vdd}
-xbias vdd 0 vref rst ibias_det ibias_amp ibias_cmp bias
-
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 {vdd}
+.include leaves.inc
 
 * BOARD
 * rf sees the generator through the match at baseband, and the pad allowance
 rsource rf_board 0 50
-lmatch rf_board rf 37.1n
+lmatch rf_board rf 34.3n
 cpad rf 0 100f
 
-xdetector rf ibias_det det_detector rep vdd 0 detector_pair
-vprobe det_amplifier det_detector dc 0 ac 1
-xamplifier det_amplifier rep out out vref rst ibias_amp vdd 0 amplifier
-xcomparator out vref rst trim0 trim1 trim2 ibias_cmp data vdd 0 comparator
-cdata data 0 10f
+* SUPPLY AND PINS
+vsupply vdd 0 {vdd}
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 {vdd}
 
-* TOP-LEVEL WIRE LOADS
-cw_det det_amplifier 0 4f
-cw_rep rep 0 4f
-cw_out out 0 6f
-cw_vref vref 0 12f
-cw_rst rst 0 12f
-cw_ibias_det ibias_det 0 8f
-cw_ibias_amp ibias_amp 0 6f
-cw_ibias_cmp ibias_cmp 0 8f
-cw_data data 0 3f
+* PROBE
+vprobe det_amplifier det_detector dc 0 ac 1
+vjoint fb out 0
 
 .control
 
+* OPERATING POINT
+* A failed Newton run falls back to a transient operating point that can leave
+* rst high and vref low; the post step fails the run when the log shows one.
 op
-
-* The gate current leaves inn and inp through the pseudo-resistors, so both sit
-* above fb and vref. Otherwise the operating point is the 2 ns transient that
-* ngspice falls back to, and the run stops without figures.
-let margin_minus = v(xamplifier.inn) - v(out)
-let margin_plus = v(xamplifier.inp) - v(vref)
-if margin_minus le 0 or margin_plus le 0
-  echo "band: no valid operating point"
+let rst_level = v(rst)
+let vref_level = v(vref)
+if rst_level gt 0.1 or vref_level lt 0.4 or vref_level gt 0.52
+  echo "band: no valid operating point, rst $&rst_level V, vref $&vref_level V"
   quit 1
 end
-let drop_mv = 1e3 * (v(xamplifier.inp) - v(vref))
-let tail_headroom_mv = 1e3 * (v(vdd) - v(xamplifier.tail))
-let out_offset_mv = 1e3 * (v(out) - v(vref))
-echo "pseudo_drop_mv = $&drop_mv"
-echo "tail_headroom_mv = $&tail_headroom_mv"
-echo "out_offset_mv = $&out_offset_mv"
 
+* SWEEP
 ac dec 50 10m 100meg
 let gain = mag(v(out) / (v(det_amplifier) - v(det_detector)))
 set wr_singlescale

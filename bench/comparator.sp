@@ -1,6 +1,8 @@
 comparator bench: trips, hysteresis, delay, supply and trim codes
 
 .param code0=0 code1=0 code2=1
+* The first run measures the trips, and the second steps 5 mV past each.
+.param rise_step=40m fall_step=0
 * Each run ramps the supply at zero time, and the test signals start once rst from
 * the bias block has fallen at every corner.
 .param start=2.5m
@@ -20,20 +22,23 @@ vtrim1 trim1 0 {vdd*code1}
 vtrim2 trim2 0 {vdd*code2}
 
 * STIMULUS
-* in sits 60 mV above ref while rst is high, then ramps to 40 mV and back, then steps to 40 mV
+* in sits 60 mV above ref while rst is high and ramps to 40 mV and back. It then steps to
+* rise_step, is held 300 mV up for 16 us and steps down to fall_step, all with 20 ns edges.
 vin in ref pwl(0 60m {start-100u} 60m {start-95u} 0 {start+50u} 0 {start+250u} 40m {start+450u} 0
-+ {start+500u} 0 {start+500.01u} 40m {start+520u} 40m {start+520.01u} 0)
++ {start+500u} 0 {start+500.02u} {rise_step} {start+520u} {rise_step} {start+520.02u} 300m
++ {start+536.02u} 300m {start+536.04u} {fall_step} {start+550u} {fall_step} {start+550.02u} 0)
 
 xdut in ref rst trim0 trim1 trim2 ibias data vdd_comparator 0 comparator
 cdata data 0 10f
 
 .control
 save v(data) v(in) v(ref) v(vdd) v(rst) i(vmeter)
-* windows at start plus 50, 250, 450 and 500 us
+* windows at start plus 50, 250, 450, 500 and 536 us
 let ramp_start = 2.55m
 let ramp_peak = 2.75m
 let ramp_end = 2.95m
-let step_end = 3.00001m
+let rise_step_end = 3.00002m
+let fall_step_end = 3.03604m
 
 * NOMINAL CODE 100
 tran 50n 3.03m uic
@@ -43,13 +48,11 @@ meas tran rst_release when v(rst)=$half fall=1
 meas tran held_data_v max v(data) from=10u to=1m
 meas tran t_rise when v(data)=$half rise=1 from=$&ramp_start to=$&ramp_peak
 meas tran t_fall when v(data)=$half fall=1 from=$&ramp_peak to=$&ramp_end
-meas tran t_data when v(data)=$half rise=1 from=$&step_end
 meas tran supply_a avg i(vmeter) from=2.54m to=2.548m
 meas tran supply_high_a avg i(vmeter) from=3.01m to=3.019m
 let rise_trip_mv = 40 * (t_rise - ramp_start) / (ramp_peak - ramp_start)
 let fall_trip_mv = 40 - 40 * (t_fall - ramp_peak) / (ramp_end - ramp_peak)
 let hysteresis_mv = rise_trip_mv - fall_trip_mv
-let delay_us = (t_data - step_end) * 1e6
 * both include the 50 nA mirror input at ibias, which the budget counts as the bias block's
 let supply_ua = supply_a * 1e6
 let supply_high_ua = supply_high_a * 1e6
@@ -58,13 +61,34 @@ let rst_release_us = rst_release * 1e6
 echo "rise_trip_mv = $&rise_trip_mv"
 echo "fall_trip_mv = $&fall_trip_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
-echo "delay_us = $&delay_us"
 echo "supply_ua = $&supply_ua"
 echo "supply_high_ua = $&supply_high_ua"
 echo "held_data_mv = $&held_data_mv"
 echo "rst_release_us = $&rst_release_us"
 
+* STEPS PAST THE TRIPS
+* 5 mV of overdrive each way. The falling step follows 16 us at 300 mV, which leaves
+* the first stage saturated as a long strong 1 does.
+let rise_step = (rise_trip_mv + 5) / 1000
+let fall_step = (fall_trip_mv - 5) / 1000
+alterparam rise_step = $&rise_step
+alterparam fall_step = $&fall_step
+reset
+tran 50n 3.05m uic
+meas tran t_data_rise when v(data)=$half rise=1 from=$&rise_step_end
+meas tran t_data_fall when v(data)=$half fall=1 from=$&fall_step_end
+let delay_us = (t_data_rise - rise_step_end) * 1e6
+let fall_delay_us = (t_data_fall - fall_step_end) * 1e6
+echo "delay_us = $&delay_us"
+echo "fall_delay_us = $&fall_delay_us"
+destroy
+alterparam rise_step = 40m
+alterparam fall_step = 0
+
 * TRIM CODES
+* A 0.2 us step moves the trips by under 0.01 mV against 50 ns and keeps the deck
+* within its time limit at slow_cold. At 0.5 us the bias block's start-up stalled on
+* a too small timestep at slow_cold.
 foreach code 0 1 2 3 4 5 6 7
   let bit0 = $code % 2
   let bit1 = floor($code / 2) % 2
@@ -73,7 +97,7 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam code1 = $&bit1
   alterparam code2 = $&bit2
   reset
-  tran 50n 2.76m uic
+  tran 0.2u 2.76m uic
   meas tran t_trip when v(data)=$half rise=1 from=$&ramp_start to=$&ramp_peak
   let trip_mv = 40 * (t_trip - ramp_start) / (ramp_peak - ramp_start)
   echo trip_code{$code}_mv = $&trip_mv

@@ -1,30 +1,15 @@
-detector pair, keyed 2.45 GHz carrier at -50 dBm
+Denvo detector pair, keyed 2.45 GHz carrier at -50 dBm
 
-.include leaves_nodeset.inc
+.include leaves.inc
 
-* SUPPLY AND BIAS
-* vmeter measures the pair's own supply
+* SUPPLY AND PINS
+* The amplifier and the comparator behind the pair load det and rep as in the receiver.
 vsupply vdd 0 {vdd}
-vmeter vdd vdd_pair 0
-xbias vdd 0 vref rst ibias_det ibias_amp ibias_cmp bias
-
-* PAIR AND ITS LOAD
-* The amplifier and the comparator behind it load det and rep as in the receiver.
-xdetector rf ibias_det det_amplifier rep vdd_pair 0 detector_pair
-xamplifier det_amplifier rep out out vref rst ibias_amp vdd 0 amplifier
-xcomparator out vref rst 0 0 vdd ibias_cmp data vdd 0 comparator
-cdata data 0 10f
-
-* TOP-LEVEL WIRE LOADS
-cw_det det_amplifier 0 4f
-cw_rep rep 0 4f
-cw_out out 0 6f
-cw_vref vref 0 12f
-cw_rst rst 0 12f
-cw_ibias_det ibias_det 0 8f
-cw_ibias_amp ibias_amp 0 6f
-cw_ibias_cmp ibias_cmp 0 8f
-cw_data data 0 3f
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 {vdd}
+vjoint_det det_amplifier det_detector 0
+vjoint_out fb out 0
 
 * BOARD NETWORK
 .param carrier = 2.45g
@@ -33,8 +18,8 @@ cw_data data 0 3f
 .param emf_peak = 2.0m
 .param t_on = 1.5u
 
-* An .ac at 2.45 GHz shows 13.8 fF into rf at tt (13.6 to 14.1 fF over the corners), so L resonates 113.8 fF.
-.param lmatch = 37.1n
+* An .ac at 2.45 GHz shows 23.1 fF into the drawn pair's rf at tt, so L resonates 123.1 fF.
+.param lmatch = 34.3n
 
 venvelope envelope 0 pwl(0 0 {t_on} 0 {t_on+20n} 1 10 1)
 bgenerator emf 0 v = {emf_peak} * v(envelope) * sin(omega * time)
@@ -45,7 +30,16 @@ rloss loss rf {omega * lmatch / 15}
 cpad rf 0 100f
 
 .control
-save v(det_amplifier) v(rep) i(vmeter)
+save v(det_amplifier) v(rep) v(rst) v(vref)
+
+* OPERATING POINT
+op
+let rst_level = v(rst)
+let vref_level = v(vref)
+if rst_level gt 0.1 or vref_level lt 0.4 or vref_level gt 0.52
+  echo "detector: no valid operating point, rst $&rst_level V, vref $&vref_level V"
+  quit 1
+end
 
 * IDLE
 * The carrier keys after this run ends, so it takes long steps.
@@ -53,16 +47,12 @@ tran 5n 1u
 meas tran det_dc_v avg v(det_amplifier) from=0.5u to=1u
 meas tran rep_dc_v avg v(rep) from=0.5u to=1u
 meas tran det_first find v(det_amplifier) at=0
-meas tran supply avg i(vmeter) from=0.5u to=1u
 set det_rest = $&det_dc_v
 set rep_rest = $&rep_dc_v
 let offset_mv = 1000 * (det_dc_v - rep_dc_v)
 let idle_drift_uv = 1e6 * (det_dc_v - det_first)
-* includes the 50 nA mirror input at ibias_det, which the budget counts as the bias block's
-let supply_ua = 1e6 * supply
 echo "offset_mv = $&offset_mv"
 echo "idle_drift_uv = $&idle_drift_uv"
-echo "supply_ua = $&supply_ua"
 
 * CARRIER ON
 * The time constant of the step is not measured here, because C1 into the OTA's

@@ -1,4 +1,4 @@
-Denvo power-up with no carrier, on a fast and a slow supply ramp
+Denvo power-up with no carrier, on a fast and a slow supply ramp, through the drift
 
 .param ramp=1u
 * out must be within its limit of vref this long after rst falls
@@ -10,7 +10,7 @@ vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 * BOARD
 vgenerator generator 0 0
 rsource generator board 50
-lmatch board rf 37.1n
+lmatch board rf 34.3n
 cpad rf 0 100f
 
 * RECEIVER
@@ -24,8 +24,12 @@ set wr_singlescale
 set wr_vecnames
 
 * FAST RAMP
-tran 100n 4m uic
-linearize v(vdd) v(xdut.rst) v(data) v(xdut.out) v(xdut.vref)
+* After rst falls the input pair's gate current charges inn and inp until the
+* pseudo-resistors carry it, which takes about a second at slow_cold. The run
+* follows that drift to its end with steps of up to 100 us, since a 100 ns limit
+* over 4 s would take 40 million points. With 1 ms steps the pseudo-resistors'
+* well diode stopped the fast_hot run on a time step too small.
+tran 1u 4 0 100u uic
 let vdd = v(vdd)
 let rst = v(xdut.rst)
 let data = v(data)
@@ -37,8 +41,7 @@ destroy all
 * SLOW RAMP
 alterparam ramp=1m
 reset
-tran 100n 5m uic
-linearize v(vdd) v(xdut.rst) v(data) v(xdut.out) v(xdut.vref)
+tran 1u 4 0 100u uic
 let vdd = v(vdd)
 let rst = v(xdut.rst)
 let data = v(data)

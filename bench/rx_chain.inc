@@ -1,8 +1,8 @@
 * FRAME
 * One idle bit, the pattern bit1..bit6, one idle bit; only carrier-on bits hold RF.
-* The supply ramps up in 1 us at zero time, and the frame starts once rst has
-* fallen at every corner and out has settled on vref.
-.param bit_time=8u frame_start=2.5m edge=20n
+* The run starts from the steady state, with rst low and the pseudo-resistors
+* carrying the input pair's gate current, where the part spends its life.
+.param bit_time=8u frame_start=2u edge=20n
 .param bit1=1 bit2=0 bit3=1 bit4=1 bit5=0 bit6=0
 .param frame_end={frame_start+8*bit_time}
 
@@ -25,15 +25,50 @@ vreflection generator carrier_emf dc 0 ac 1
 rsource generator board 50
 
 * BOARD MATCH
-* Series L resonates the 100 fF pad allowance and the detector pair's 13.8 fF
-* input (an .ac of rf at tt) at the carrier, with the inductor's loss for Q_L = 15.
-.param l_match=37.1n
+* Series L resonates the 100 fF pad allowance and the drawn detector pair's 23.1 fF
+* input (an .ac of rf at tt on the extracted pair) at the carrier, with the
+* inductor's loss for Q_L = 15.
+.param l_match=34.3n
 lmatch board match {l_match}
 rloss match rf {2*3.14159265358979*carrier*l_match/15}
 cpad rf 0 100f
 
 * RECEIVER
 .include ../ip/denvo_rx.spice
-vsupply vdd 0 pwl(0 0 1u {vdd})
+vsupply vdd 0 {vdd}
 xdut rf data 0 0 vdd vdd 0 denvo_rx
 cdata data 0 10f
+
+* OPERATING POINT GUESSES
+* The leaf benches' guesses, for the hierarchy of denvo_rx
+.include receiver_guesses.inc
+
+.control
+save v(data) v(xdut.out) v(xdut.vref) v(xdut.rst) v(vdd) i(vsupply) v(board) i(vreflection)
+
+* OPERATING POINT
+op
+let rst_level = v(xdut.rst)
+let vref_level = v(xdut.vref)
+if rst_level gt 0.1 or vref_level lt 0.4 or vref_level gt 0.52
+  echo "receiver: no valid operating point, rst $&rst_level V, vref $&vref_level V"
+  quit 1
+end
+
+* PATTERN
+* Gear damps the carrier and reads the detector step low. Trap with reltol=1e-4
+* lets the truncation error hold the step near 15 ps while the carrier is on.
+option method=trap
+tran 100n 67u
+rusage trantime tranpoints
+linearize v(data) v(xdut.out) v(xdut.vref) v(vdd) i(vsupply)
+let data = v(data)
+let out = v(xdut.out)
+let vref = v(xdut.vref)
+let power = -v(vdd) * i(vsupply)
+set wr_singlescale
+set wr_vecnames
+wrdata rx.dat data out vref power
+destroy all
+option method=gear
+.endc

@@ -4,31 +4,19 @@ Denvo bias start-up on a fast and a slow supply ramp, with every block as its lo
 * final values are the means over this last part of each record
 .param settle_window=50u
 
-* SUPPLY
-vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+.include leaves.inc
 
-* LEAVES
-* Zero-volt ammeters carry each bias current from its block to the bias block.
-xbias vdd 0 vref rst ibias_det ibias_amp ibias_cmp bias
-vmeter_det detector_bias ibias_det 0
-vmeter_amp amplifier_bias ibias_amp 0
-vmeter_cmp comparator_bias ibias_cmp 0
-xdetector rf detector_bias det rep vdd 0 detector_pair
-xamplifier det rep out out vref rst amplifier_bias vdd 0 amplifier
-xcomparator out vref rst 0 0 vdd comparator_bias data vdd 0 comparator
+* SUPPLY AND PINS
+vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 vdd 0
+vjoint_det det_amplifier det_detector 0
+vjoint_out fb out 0
+
+* BOARD
 cpad rf 0 100f
 rboard rf 0 50
-
-* TOP-LEVEL WIRE LOADS
-cw_det det 0 4f
-cw_rep rep 0 4f
-cw_out out 0 6f
-cw_vref vref 0 12f
-cw_rst rst 0 12f
-cw_ibias_det ibias_det 0 8f
-cw_ibias_amp ibias_amp 0 6f
-cw_ibias_cmp ibias_cmp 0 8f
-cw_data data 0 3f
 
 .control
 save v(vdd) v(vref) i(vmeter_det) i(vmeter_amp) i(vmeter_cmp)

@@ -39,8 +39,20 @@ A long single NMOS cost a dB of gain
 The comparator's input set the upper band edge
    The first comparator's input pair (68 and 42 um^2) loaded out with about 125 fF and held f_high near 125 kHz at every corner (``band`` with that comparator). The pair was cut to 17 and 10.5 um^2 in 1u/0.5u fingers, which brought f_high to 197 kHz at tt and 246 kHz at fast_hot. The comparator's own offset roughly doubles, which the threshold budget still holds (``threshold``, 30 samples).
 
-The tail leaves saturation at slow_cold
-   At slow_cold the pseudo-resistors carry 0.4 pA with almost no channel current of their own, so their forward drop lifts inn and inp about 124 mV above fb and vref (pseudo_drop_mv of ``band`` at slow_cold). With vdd at 1.08 V the tail source then runs out of headroom, the OTA's gain falls, the closed-loop gain drops to 26.7 dB and f_high to 135 kHz (``band`` at slow_cold). By our estimate from the operating-point resistance and C1 plus C2, the drift takes a time constant near 0.15 s after rst falls, so the receiver decodes well before it completes, but the steady state misses band_high. The loop gain in that state stays below one in the band, so ``loop`` at slow_cold finds its only crossing near 50 Hz. This is open: a lower vref, a tail with less drop, or a pseudo-resistor biased from its own gate would each give back headroom.
+The slow_cold figures came from a false operating point
+   The first cut's ``band`` at slow_cold gave 26.7 dB, 135 kHz, and a 134 degree margin at a 51 Hz crossing in ``loop``. Newton, gmin and source stepping had all failed there, and ngspice's transient fallback had landed with rst at 1.08 V, vref at 0.196 V and out at 0.21 V, where the output NMOS is in triode. The note in the first cut blamed the OTA's tail, which in fact had 363 mV across it in that state. From a true operating point the same circuit gives 34.6 dB, 156 kHz and 131 mV of pseudo-resistor drop (``band`` at slow_cold, with the guesses below). The guess that misled Newton was the tail's, written at tt as 0.31 V below vdd, where slow_cold has it 0.09 V below.
+
+The pseudo-resistors' well loads out
+   Both minus-side pseudo-resistor devices have their well on fb, which is out. Two 1u/34u devices in one long well make about 113 um^2 with 144 um of edge, 69 fF to the substrate at 0.45 V by the kit's n-well diode, which neither the MOS model nor the extraction carries. With that diode on out, ``band`` gave 137 kHz at tt and 111 kHz at slow_cold (scratch variant of ``band``, first cut's OTA). Each pseudo-resistor is now four 1u/17u devices in series, which the layout folds into one well of 6.93 by 18.3 um a side, and the top cell carries that well as the kit's diode on out and on vref. The OTA's copies were doubled on a 0.6 uA tail to win back the rest (below).
+
+Moving the pseudo-resistor well off fb couples fb into the input
+   With the well on each pseudo-resistor's middle node, f_low at fast_hot rose from 849 Hz to 1761 Hz; with it on inn and inp, the closed-loop gain at fast_hot fell to 21 dB (scratch variants of ``band``). In weak inversion most of a 1u/34u device's gate capacitance, about 270 fF, goes to its body. With the body on fb that capacitance is shorted, and anywhere else it couples fb into the input beside C2's 40 fF. The wells stay on fb and vref.
+
+Shorter pseudo-resistors raise the lower edge at fast_hot
+   Shortening the devices to shrink the well gave f_low of 1408 Hz with 1u/10u and 2113 Hz with 1u/5u at fast_hot (scratch variants of ``band``). At 70 C the gate current no longer sets the resistance alone, and the channel's own conduction scales with W/L. The length stayed at 34 um a side, split into four devices for the layout.
+
+More output current for the upper edge
+   With the folded well on out, the first cut's OTA (0.8 uA tail, 1:1 mirrors) would have left slow_cold near 135 kHz by our estimate. The tail is now 0.6 uA and the NMOS copies have two fingers of the load, so out sees 1.5 times the transconductance for 0.2 uA more in all. ``band`` on the schematic gives 171.5 kHz at slow_cold, 214.7 kHz at tt and 272.7 kHz at fast_hot, and ``loop`` at least 107 degrees.
 
 Comparator
 ----------
@@ -49,7 +61,16 @@ Wide single fingers carry too little current
    In scratch runs a 30 um finger of sg13_lv_pmos carried about 0.7 nA/um in weak inversion against about 6 nA/um for a 4 um finger, so a pair built from one wide device per side tripped on the wrong side. Every pair and trim slice device is now made of narrow fingers, 1 um since the pair was cut for load capacitance.
 
 The comparator falls late after a large swing
-   At -44 dBm out rises about 170 mV in a 1 bit and then falls back towards vref. It passes the 14 mV falling trip within 2 us, but data follows only 2 us later at tt and about 4 us later at slow_cold (``rx_corners``), so the 0 bit after the first 1 is sampled high and the pattern reads 111100. The cause is the hysteresis latch near its falling trip: the cross-coupled loads are only 4.4 % stronger than the diodes, so the net regenerative transconductance is a few percent of a load's, against about 150 fF on each drain node from the long loads (our estimate from the gate areas). The overdrive that drives it is small, because out approaches its rest level with a slow tail of about 10 mV. The rising edge is not affected, since out overshoots the rising trip by more than 100 mV. This is open: smaller load gates, more first-stage current, or a falling trip placed further from out's rest level would each shorten it, and each must be held against the threshold budget and the power.
+   At -44 dBm out rises about 170 mV in a 1 bit and then falls back towards vref. It passes the 14 mV falling trip within 2 us, but data follows only 2 us later at tt and about 4 us later at slow_cold (``rx_corners``), so the 0 bit after the first 1 is sampled high and the pattern reads 111100. The cause is the hysteresis latch near its falling trip: the cross-coupled loads are only 4.4 % stronger than the diodes, so the net regenerative transconductance is a few percent of a load's, against about 150 fF on each drain node from the long loads (our estimate from the gate areas). The overdrive that drives it is small, because out approaches its rest level with a slow tail of about 10 mV. The rising edge is not affected, since out overshoots the rising trip by more than 100 mV. The latch is gone (next note).
+
+The hysteresis moved from a latch to a switched slice
+   The first stage now has a diode load on the in side mirrored onto drain_ref, so the node with the large swing carries no load gate, and the hysteresis comes from a 1.5u slice of the pair that sits on the in side while data is low and on the ref side while it is high. The in-side switch takes second, so the feedback starts before the output gate moves. ``comparator`` gives a falling delay of 0.28 to 0.31 us after 16 us at 300 mV, a rising delay of 0.55 to 0.97 us and 4.4 to 4.7 mV of hysteresis over the three corners, at 0.20 uA at tt against 0.25 uA before.
+
+The second stage switched inside the mirror's triode region
+   drain_ref rests in the mirror's triode region, where the first stage has little gain. With a 1u/0.5u second-stage NMOS the rising trip at fast_hot fell to 9.6 mV with 1.4 mV of hysteresis, and with 0.5u/2u second took 3.8 us to cross the output gate's threshold on a slow ramp (scratch runs of ``comparator``). The device is 0.5u/3u.
+
+A keeper on second widened the hysteresis
+   A pull-up on second switched by data cleaned the output edges, but the first stage's gain of a few tens turned it into 6.5 to 7.5 mV of hysteresis at fast_hot and slowed the rising edge (scratch). It was dropped.
 
 Bias
 ----
@@ -86,3 +107,50 @@ The carrier makes the receiver benches long
 
 Block benches stood on ideal bias
    The first ``detector`` and ``comparator`` benches fed ibias from ideal sinks, held ref and the OTA's virtual ground with ideal sources and drove rst from a source. They now take ibias, vref and rst from the bias block, with the comparator's bench ramping the supply so that rst falls as in the part, and the detector pair is loaded by the real amplifier and comparator.
+
+The transient fallback passed unnoticed
+   The first cut's leaf benches checked only that inn and inp sat above out and vref, which the fallback state at slow_cold also met. Every deck that starts from an operating point now fails unless rst is low and vref lies between 0.40 and 0.52 V, and tools/measure.tcl fails any run whose log shows "Transient op started".
+
+A single set of guesses fails at some corners and samples
+   A hand-written set of guesses on the bias block, the comparator and the amplifier's tail and inputs held at the three corners, but two of 30 mismatch samples of ``threshold`` at tt still fell back with rst high, and the new comparator's two extra nodes broke it at tt. ``make guesses`` now runs ``operating_point`` at the three corners and writes a guess for every node as a parabola in vdd through its three values; with it all 30 samples start from a true operating point.
+
+Device internals in the guesses
+   The first generated guesses took every vector of ``print all``, including the kit devices' own inner nodes (such as a MIM's terminal 1) and the deck's own vectors, and ngspice refused the .nodeset line. The generator now keeps node names with at most one level of hierarchy and leaves out nets that the extraction named by position.
+
+A 100 ns step over four seconds
+   ``powerup`` with ``tran 100n 4`` ran for over 16 minutes at slow_cold before it was stopped, since ngspice limits the step to the print step. With a 1 ms limit the fast_hot run stopped on a time step too small in the pseudo-resistors' well diode. A 100 us limit runs both ramps at every corner in about 4 minutes.
+
+The drawn detector pair detuned the match
+   The extracted pair presents 23.1 fF at rf against 13.8 fF on the schematic, mostly the coupling MIM's bottom plate and the rf route, so the 37.1 nH inductor put the resonance 4 % off the carrier. ``detector`` at tt gave a step of 0.51 mV at -50 dBm. The board's inductor is now 34.3 nH for 123.1 fF, which gives 0.69 mV. The rest of the loss against the schematic's 0.79 mV is the sense node's 12.7 fF of wiring, which the schematic had put at 3 fF.
+
+
+Layout
+------
+
+The kit's generators took their parameters as one list
+   ``magic::gencell`` with its parameters as one braced list stopped with "wrong # args: dict create". The scripts pass them as separate arguments.
+
+A repeated generator call places nothing
+   A second ``magic::gencell`` with the same parameters finds the cell made and places no instance. Repeated devices are placed again from the first cell with ``getcell``.
+
+Gate contacts crowd small devices
+   ``conn_gates 1`` on a 1 um PMOS put gate metal2 0.15 um from the drain pads (M2.b), and on the minimum switches the generator's gate contact broke M1.b, M2.b and V1.b. The gates are joined by our own metal2 risers or a poly contact placed further out, and crowded sources and drains leave on metal3.
+
+The schematic's wire loads fail LVS
+   The first LVS of the detector pair refused its ``cw_`` capacitors as ideal elements. A drawn block keeps none, since the extraction carries its wiring.
+
+The 40 um MIM could not be drawn
+   Magic's MIM generator stops at 30 um, so each C1 is four 20 by 20 um units in parallel, 2.413 pF against 2.4 pF, with C1/C2 at 60.1.
+
+Eight quad units would have doubled the input pair
+   An ABBA over BAAB quad drawn from full units gave 10 um a side in the first LVS. The quad is the schematic's two units a side, cross-coupled AB over BA, with a tied dummy at each end of both rows.
+
+The extracted amplifier loses half a dB
+   ``amplifier_gain`` gives 34.0 dB extracted against 34.4 dB on the schematic at tt. The inn-to-fb and inp-to-vref couplings of about 2.7 fF sit beside C2's 40 fF. The C1 straps also couple inn to inp by 26 fF and det to rep by 21 fF, symmetric and worth about 0.1 dB.
+
+The comparator's tail well needed a second tap
+   The pair and slice fingers share one n-well on the tail, 24 by 13.3 um, and with a single tap strip on its left the far fingers were over 20 um from an n-tap (LU.a). A second strip on the right fixed it. That well puts about 57 fF on the tail by the kit's figures, which neither the model nor the extraction carries; it slows the tail's common-mode step and is not in any figure yet.
+
+The extracted comparator loads out more than the schematic did
+   The interleaved metal4 buses of the in and ref fingers couple in to ref by 11.5 fF, and in has 25.9 fF of wiring in all, where the schematic carried none. With the three blocks drawn, ``band`` gives 162 kHz at slow_cold against 172.7 kHz with the schematic comparator.
+

@@ -62,3 +62,48 @@ The plan was reviewed before design work by readers who had no part in it, worki
      - high
      - rst is held for at least 1 ms after the bias is good at the fastest corner, so it outlasts a 1 ms ramp. ``powerup`` runs both ramps and judges out from 300 us after the release of rst.
      - ``powerup`` at every corner, both ramps.
+
+Review of the first cut
+-----------------------
+
+The first cut was read again as a designer reads it: netlists, benches, the operating points behind the figures and the sign-off log. Six faults came from that reading (C1 to C6). The figures in the fix column are from the schematic unless they say otherwise, and each names the bench that gave it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - CI on a clean clone on a busy 8-core machine ended SIGNOFF FAIL. All four receiver runs (36 to 38 minutes each uncontended) hit their 40-minute time-out, so power, decode_typ and decode_corners gave no value.
+     - high
+     - Every bench's time-out is at least twice its measured run time. The receiver runs start from the steady state instead of 2.5 ms after a supply ramp. A fixed 20 ps step saved a fifth of the points for a 0.9 % error in the detector step, too close to 1 % to take. The configurations of kind analog are short and run beside denvo.toml.
+     - The CPU time of each bench and of the CI run, in the README.
+   * - C2
+     - band and loop at slow_cold were judged on ngspice's transient fallback, with rst high and vref at 0.196 V. out sat at 0.21 V with the output NMOS in triode, so every amplifier figure there described a state that the part never reaches.
+     - high
+     - Operating-point guesses for every node, a parabola in vdd through the three corners' own operating points, written by ``make guesses``. Every deck that starts from an operating point fails unless rst is low and vref lies between 0.40 and 0.52 V, and its post step fails the run when the log shows a transient operating point.
+     - ``operating_point``, ``band``, ``loop``, ``threshold``, ``detector``, ``rx_typ`` and ``rx_corners``; the log check has its own cases in tests/measure.test.
+   * - C3
+     - The minus-side pseudo-resistors' n-well sits on fb, which is out, and loads it with 45 to 65 fF that neither the MOS model nor the extraction carries. With the first cut's OTA, a 69 fF well on out gave 137 kHz at tt and 111 kHz at slow_cold.
+     - high
+     - Each pseudo-resistor is four 1u/17u devices in series, folded in the layout into one well of 6.93 by 18.3 um a side, and that well is carried on out and on vref as the kit's n-well diode in the top cell. Moving the well off fb was tried and dropped, because the devices' gate-to-body capacitance then couples fb into the input (below). The OTA's copies are doubled on a 0.6 uA tail, which gives 1.5 times the transconductance at out for 0.2 uA more.
+     - ``band`` at every corner, with the wells on the schematic and the drawn amplifier.
+   * - C4
+     - decode_corners was missed. At -44 dBm the 1 bits are stretched (data falls 4.9 us after the carrier, against a sample 4.95 us after the bit boundary), and in the receiver bench out's rest level walked up with every 1 bit.
+     - high
+     - The comparator's hysteresis moved from a cross-coupled load to a slice switched by the output, which removes the slow latch recovery. The faster OTA of C3 brings out down sooner. The walk is re-read from the steady state of C5.
+     - ``comparator`` prints fall_delay_us at every corner and the project row comparator_fall holds it. ``rx_corners`` prints rest_before_mv and rest_after_mv. ``make strong`` decodes the largest input.
+   * - C5
+     - The receiver benches started 2.5 ms after a supply ramp, with the pseudo-resistors at zero current and a lower band edge near 8 Hz, a state that the part leaves within a second.
+     - medium
+     - The receiver benches start from the guarded steady-state operating point with rst low. The supply ramp stays with ``startup`` and ``powerup``.
+     - ``rx_typ`` and ``rx_corners``.
+   * - C6
+     - ``powerup`` stopped watching about 3 ms after rst fell, while the drift of the amplifier's inputs lasts about a second. out moved 3.3 mV during it at slow_cold.
+     - medium
+     - ``powerup`` follows both ramps for 4 s with steps of up to 1 ms once nothing moves fast. The drift is over by about 2 s at slow_cold.
+     - ``powerup`` at every corner, rows powerup_quiet and powerup_settled.

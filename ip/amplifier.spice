@@ -2,9 +2,9 @@
 
 * BIAS MIRROR
 
-* 50 nA from ibias to a 0.8 uA tail through 16 fingers of the diode's size
+* 50 nA from ibias to a 0.6 uA tail through 12 fingers of the diode's size
 xdiode ibias ibias vdd vdd sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xtail tail ibias vdd vdd sg13_lv_pmos w=16u l=2u ng=16 ad=3.04p as=3.34p pd=22.08u ps=24.68u
+xtail tail ibias vdd vdd sg13_lv_pmos w=12u l=2u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u
 
 * INPUT PAIR
 
@@ -25,38 +25,55 @@ xpair_minus_b drain_minus inn tail tail sg13_lv_pmos w=2.5u l=1u ad=0.85p as=0.8
 xload_minus_lower split_minus drain_minus vss vss sg13_lv_nmos w=0.5u l=16u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * upper 4u/4u stays saturated with the lower device near 0.2 V
 xload_minus_upper drain_minus drain_minus split_minus vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xcopy_minus_lower split_mirror drain_minus vss vss sg13_lv_nmos w=0.5u l=16u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xcopy_minus_upper mirror drain_minus split_mirror vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xload_plus_lower split_plus drain_plus vss vss sg13_lv_nmos w=0.5u l=16u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xload_plus_upper drain_plus drain_plus split_plus vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xcopy_plus_lower split_out drain_plus vss vss sg13_lv_nmos w=0.5u l=16u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xcopy_plus_upper out drain_plus split_out vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* The copies are two fingers of the load, so the output stage carries twice the
+* input current. That buys 1.5 times the transconductance at out of a 0.8 uA tail
+* with 1:1 mirrors for 0.2 uA more, which the upper band edge needs at slow_cold.
+xcopy_minus_lower split_mirror drain_minus vss vss sg13_lv_nmos w=1u l=16u ng=2 ad=0.19p as=0.34p pd=1.76u ps=3.36u
+xcopy_minus_upper mirror drain_minus split_mirror vss sg13_lv_nmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xcopy_plus_lower split_out drain_plus vss vss sg13_lv_nmos w=1u l=16u ng=2 ad=0.19p as=0.34p pd=1.76u ps=3.36u
+xcopy_plus_upper out drain_plus split_out vss sg13_lv_nmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * PMOS MIRROR
 
-* 1u/5u for strong inversion, an Early voltage near 60 V and a pole above 5 MHz
-xsource_diode mirror mirror vdd vdd sg13_lv_pmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsource_out out mirror vdd vdd sg13_lv_pmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 1.5u/5u for strong inversion at 0.6 uA, an Early voltage near 60 V and a pole above 5 MHz
+xsource_diode mirror mirror vdd vdd sg13_lv_pmos w=1.5u l=5u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xsource_out out mirror vdd vdd sg13_lv_pmos w=1.5u l=5u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 * CAPACITORS
 
 * C1 2.4 pF and C2 40 fF for C1/C2 = 60. There is no load MIM: the
 * comparator's 125 fF input already gives over 110 degrees of phase margin.
-xc1_minus det inn cap_cmim w=40u l=40u
-xc1_plus rep inp cap_cmim w=40u l=40u
+* Each C1 is four 20 um units, since the kit's MIM generator stops at 30 um.
+* Four units give 2.413 pF and C1/C2 = 60.1.
+xc1_minus_1 det inn cap_cmim w=20u l=20u
+xc1_minus_2 det inn cap_cmim w=20u l=20u
+xc1_minus_3 det inn cap_cmim w=20u l=20u
+xc1_minus_4 det inn cap_cmim w=20u l=20u
+xc1_plus_1 rep inp cap_cmim w=20u l=20u
+xc1_plus_2 rep inp cap_cmim w=20u l=20u
+xc1_plus_3 rep inp cap_cmim w=20u l=20u
+xc1_plus_4 rep inp cap_cmim w=20u l=20u
 xc2_minus inn fb cap_cmim w=5.12u l=5.12u
 xc2_plus inp vref cap_cmim w=5.12u l=5.12u
 
 * PSEUDO-RESISTORS
 
-* Both devices take their gate and well from the fb or vref end, so the gate
-* current of the pair flows forward through one long diode. A back-to-back
-* pair would block it and lift inn and inp by a volt at tt. 1u/34u each keeps
-* the lower edge below 700 Hz at fast_hot, and slow_cold then drops 135 mV.
-xpseudo_minus_a middle_minus fb inn fb sg13_lv_pmos w=1u l=34u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpseudo_minus_b fb fb middle_minus fb sg13_lv_pmos w=1u l=34u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpseudo_plus_a middle_plus vref inp vref sg13_lv_pmos w=1u l=34u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpseudo_plus_b vref vref middle_plus vref sg13_lv_pmos w=1u l=34u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* Every device takes its gate and well from the fb or vref end, so the gate
+* current of the pair flows forward through one long diode. A back-to-back pair
+* would block it and lift inn and inp by a volt at tt. Four 1u/17u devices in
+* series a side keep the lower edge below 1 kHz at fast_hot. They are four so
+* that the layout folds them into a compact well: its junction loads out.
+xpseudo_minus_1 middle_minus_1 fb inn fb sg13_lv_pmos w=1u l=17u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpseudo_minus_2 middle_minus_2 fb middle_minus_1 fb sg13_lv_pmos w=1u l=17u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpseudo_minus_3 middle_minus_3 fb middle_minus_2 fb sg13_lv_pmos w=1u l=17u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpseudo_minus_4 fb fb middle_minus_3 fb sg13_lv_pmos w=1u l=17u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpseudo_plus_1 middle_plus_1 vref inp vref sg13_lv_pmos w=1u l=17u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpseudo_plus_2 middle_plus_2 vref middle_plus_1 vref sg13_lv_pmos w=1u l=17u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpseudo_plus_3 middle_plus_3 vref middle_plus_2 vref sg13_lv_pmos w=1u l=17u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpseudo_plus_4 vref vref middle_plus_3 vref sg13_lv_pmos w=1u l=17u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * RESET SWITCHES
 
@@ -66,20 +83,5 @@ xswitch_plus inp switch_gate vref vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=
 * minimum inverter for a static gate level
 xinverter_p switch_gate rst vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xinverter_n switch_gate rst vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-
-* estimated wire loads
-cw_inn inn vss 4f
-cw_inp inp vss 4f
-cw_tail tail vss 3f
-cw_drain_minus drain_minus vss 2f
-cw_drain_plus drain_plus vss 2f
-cw_mirror mirror vss 2f
-cw_split_minus split_minus vss 1f
-cw_split_plus split_plus vss 1f
-cw_split_mirror split_mirror vss 1f
-cw_split_out split_out vss 1f
-cw_middle_minus middle_minus vss 2f
-cw_middle_plus middle_plus vss 2f
-cw_switch_gate switch_gate vss 2f
 
 .ends amplifier

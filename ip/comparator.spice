@@ -9,12 +9,13 @@ xm_tail_b tail ibias vdd vdd sg13_lv_pmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u 
 xm_tail_c tail ibias vdd vdd sg13_lv_pmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * INPUT PAIR
-* 17 and 10.5 um^2 at code 100 for about 0.9 mV sigma. The area is held down because the
+* 17.25 and 9.5 um^2 at code 100 for about 0.9 mV sigma. The area is held down because the
 * gates load the amplifier's output, and the fingers stay narrow because wide ones lose
-* current density in this kit.
+* current density in this kit. The 29 and 16 fingers with the hysteresis slice put the
+* rising trip near 19 mV.
 * own well at the tail, which saves the body effect on headroom at 1.08 V
-xm_in drain_in in tail tail sg13_lv_pmos w=31u l=0.5u ng=31 ad=6.04p as=6.04p pd=44.08u ps=44.08u
-xm_ref drain_ref ref tail tail sg13_lv_pmos w=18u l=0.5u ng=18 ad=3.42p as=3.72p pd=24.84u ps=27.44u
+xm_in drain_in in tail tail sg13_lv_pmos w=29u l=0.5u ng=29 ad=5.66p as=5.66p pd=41.32u ps=41.32u
+xm_ref drain_ref ref tail tail sg13_lv_pmos w=16u l=0.5u ng=16 ad=3.04p as=3.34p pd=22.08u ps=24.68u
 
 * TRIM SLICES
 * Each slice moves its width from the ref side to the in side when its pin is high.
@@ -42,17 +43,29 @@ xm_invert1_n trim1_inverted trim1 vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as
 xm_invert2_p trim2_inverted trim2 vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xm_invert2_n trim2_inverted trim2 vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* HYSTERESIS LOADS
+* HYSTERESIS SLICE
+* Like a trim slice, but switched by the output: its width sits on the in side while data
+* is low and on the ref side while data is high. One 1u finger would give about 2.5 mV of
+* hysteresis and two about 5.5 mV, so it is 1.5u in two fingers for about 4.5 mV.
+* The in-side switch takes second rather than data, so the feedback starts before the
+* output gate moves.
+xm_hysteresis_in hysteresis_in in tail tail sg13_lv_pmos w=1.5u l=0.5u ng=2 ad=0.285p as=0.51p pd=2.26u ps=4.36u
+xm_hysteresis_ref hysteresis_ref ref tail tail sg13_lv_pmos w=1.5u l=0.5u ng=2 ad=0.285p as=0.51p pd=2.26u ps=4.36u
+xm_hysteresis_switch_in drain_in second hysteresis_in vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm_hysteresis_switch_ref drain_ref data hysteresis_ref vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* MIRROR LOAD
 * 10 um^2 in strong inversion, about 0.5 mV each referred to the input
+* The diode sits on the in side, so drain_ref, the node with the large swing, carries no
+* load gate. After a long strong 1 the diode only recharges by its own small decay.
 xm_load_in drain_in drain_in vss vss sg13_lv_nmos w=0.5u l=20u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm_load_ref drain_ref drain_ref vss vss sg13_lv_nmos w=0.5u l=20u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* cross-coupled pair 4.4 % wider than the diodes for 4 mV of hysteresis
-xm_cross_in drain_in drain_ref vss vss sg13_lv_nmos w=0.522u l=20u ad=0.1775p as=0.1775p pd=1.724u ps=1.724u
-xm_cross_ref drain_ref drain_in vss vss sg13_lv_nmos w=0.522u l=20u ad=0.1775p as=0.1775p pd=1.724u ps=1.724u
+xm_load_ref drain_ref drain_in vss vss sg13_lv_nmos w=0.5u l=20u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * SECOND STAGE
-* half the load length so the second stage switches early in the swing
-xm_second_n second drain_ref vss vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* The switching level must stay above the mirror's triode region, where drain_ref rests
+* and the first stage has little gain. A shorter device switched there at fast_hot, and
+* second then crossed the output gate's threshold over several us on a slow ramp.
+xm_second_n second drain_ref vss vss sg13_lv_nmos w=0.5u l=3u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xm_second_p second ibias vdd vdd sg13_lv_pmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * OUTPUT AND RESET HOLD
@@ -61,20 +74,4 @@ xm_hold_p hold rst vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u p
 xm_out_p data second hold vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm_out_n data second vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xm_hold_n data rst vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-
-* estimated wire loads
-cw_tail tail vss 4f
-cw_drain_in drain_in vss 3f
-cw_drain_ref drain_ref vss 3f
-cw_second second vss 2f
-cw_hold hold vss 1f
-cw_slice0_in slice0_in vss 1f
-cw_slice0_ref slice0_ref vss 1f
-cw_slice1_in slice1_in vss 1f
-cw_slice1_ref slice1_ref vss 1f
-cw_slice2_in slice2_in vss 1f
-cw_slice2_ref slice2_ref vss 1f
-cw_trim0_inverted trim0_inverted vss 1f
-cw_trim1_inverted trim1_inverted vss 1f
-cw_trim2_inverted trim2_inverted vss 1f
 .ends comparator

@@ -9,15 +9,25 @@ xcomparator out vref rst trim0 trim1 trim2 ibias_cmp data vdd vss comparator
 * BIAS
 xbias vdd vss vref rst ibias_det ibias_amp ibias_cmp bias
 
+xwiring det rep out vref rst ibias_det ibias_amp ibias_cmp data vss denvo_wiring
+.ends denvo_rx
+
 * ESTIMATED WIRE LOADS
 * About 0.08 fF/um of Metal2 over field, for the routes of the planned floorplan.
+* The n-wells of the amplifier's pseudo-resistors sit on fb, which is out, and on
+* vref. Neither the MOS model nor the extraction carries their junction to the
+* substrate, so the kit's well diode stands in here, sized as drawn: four 1u/17u
+* strips folded into one well of 6.93 by 18.3 um a side.
+.subckt denvo_wiring det rep out vref rst ibias_det ibias_amp ibias_cmp data vss
 cw_det det vss 4f
 cw_rep rep vss 4f
 cw_out out vss 6f
+xwell_fb out vss ddnwpsub w=6.93u l=18.3u
 cw_vref vref vss 12f
+xwell_vref vref vss ddnwpsub w=6.93u l=18.3u
 cw_rst rst vss 12f
 cw_ibias_det ibias_det vss 8f
 cw_ibias_amp ibias_amp vss 6f
 cw_ibias_cmp ibias_cmp vss 8f
 cw_data data vss 3f
-.ends denvo_rx
+.ends denvo_wiring

@@ -32,8 +32,4 @@ xsource_replica sense_replica ibias_det vdd vdd sg13_lv_pmos w=6u l=20u ng=6 ad=
 xfilter_res_replica sense_replica rep vss rppd w=0.5u l=45u
 xfilter_cap_replica rep vss cap_cmim w=6u l=6u
 
-* estimated wire loads
-cw_sense_signal sense_signal vss 3f
-cw_sense_replica sense_replica vss 3f
-
 .ends detector_pair

@@ -70,6 +70,26 @@ test rx-no-pattern {a deck without the pattern} -body {
     figures rx rx_no_pattern
 } -returnCodes error -match glob -result {*no pattern*}
 
+test rx-rest-levels {out's rest level before and after the frame} -body {
+    figures rx rx_walk
+} -match near -result {rest_before_mv 2.0 0.001 rest_after_mv 7.0 0.001 bit_errors 0 0}
+
+test rx-fallback {a run whose operating point came from the transient fallback} -body {
+    figures rx rx_fallback
+} -returnCodes error -match glob -result {*fell back to a transient one*}
+
+test rx-no-log {a run folder without the simulator's log} -body {
+    figures rx rx_no_log
+} -returnCodes error -match glob -result {*no simulator log*}
+
+test operating-point-clean {a clean log passes and gives no figures} -body {
+    figures operating_point rx_clean
+} -result {}
+
+test operating-point-fallback {the fallback fails the operating-point check too} -body {
+    figures operating_point rx_fallback
+} -returnCodes error -match glob -result {*transient one*}
+
 # BAND EDGES
 
 # Exact -3 dB points of a first-order high-pass times a first-order low-pass,

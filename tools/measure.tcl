@@ -276,6 +276,33 @@ proc measure::swing {times out frame_start bit_time bits} {
     return [expr {$high - $rest}]
 }
 
+# Means of out over the opening idle bit and over the second half of the closing
+# one, where out has come back from the last 1 bit. Their difference is how far
+# the frame has walked out's rest level.
+proc measure::rest_levels {times out frame_start bit_time bits} {
+    set closing [expr {$frame_start + ([llength $bits] + 1) * $bit_time}]
+    set before [mean_between $times $out $frame_start [expr {$frame_start + $bit_time}]]
+    set after [mean_between $times $out [expr {$closing + 0.5 * $bit_time}] [expr {$closing + $bit_time}]]
+    return [list $before $after]
+}
+
+# OPERATING POINT
+
+# A deck that starts from an operating point is void when ngspice fell back to a
+# transient operating point, since that can leave rst high and vref low.
+proc measure::check_log {folder} {
+    set path [file join $folder run.log]
+    if {![file readable $path]} {
+        fail "no simulator log $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^.*Transient op started.*$} $text]} {
+        fail "$path: Newton found no operating point and ngspice fell back to a transient one"
+    }
+}
+
 # BAND
 
 # Peak gain and the -3 dB edges on either side of it, interpolated in log frequency.
@@ -522,6 +549,7 @@ proc measure::nearest {trips nominal} {
 
 # Figures for one bench from the files its deck wrote in folder.
 proc measure::bench {name folder} {
+    check_log $folder
     set params [read_params [file join $folder run.sp]]
     set vdd [param $params vdd]
     switch -- $name {
@@ -535,10 +563,12 @@ proc measure::bench {name folder} {
                 $frame_start $bit_time $bits]
             set out [lmap o [column $table out] r [column $table vref] {expr {$o - $r}}]
             set swing [swing $times $out $frame_start $bit_time $bits]
+            lassign [rest_levels $times $out $frame_start $bit_time $bits] before after
             set frame_end [expr {$frame_start + ([llength $bits] + 2) * $bit_time}]
             set power [mean_between $times [column $table power] $frame_start $frame_end]
             set figures [list bit_errors [dict get $reading errors] swing_mv [expr {1e3 * $swing}] \
-                power_uw [expr {1e6 * $power}]]
+                power_uw [expr {1e6 * $power}] rest_before_mv [expr {1e3 * $before}] \
+                rest_after_mv [expr {1e3 * $after}]]
             # The bits as read, a digit each, where a start edge was found
             if {[llength [dict get $reading bits]]} {
                 lappend figures bits_read [join [dict get $reading bits] ""]
@@ -618,6 +648,9 @@ proc measure::bench {name folder} {
                 lappend figures false_ones_$ramp $count settle_${ramp}_mv [expr {1e3 * $settle}]
             }
             return [list false_ones [worst $ones] settle_mv [worst $settles] {*}$figures]
+        }
+        operating_point {
+            return {}
         }
         default {
             fail "no bench named $name"

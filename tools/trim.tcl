@@ -66,7 +66,7 @@ if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
     measure::fail "ngspice failed on the trim deck: $message; see $log"
 }
 set text [read_file $log]
-if {[regexp -line {^(Error|.*[Tt]imestep too small).*$} $text line]} {
+if {[regexp -line {^(Error|.*[Tt]imestep too small|.*Transient op started).*$} $text line]} {
     measure::fail "ngspice: $line; see $log"
 }
 

@@ -1,0 +1,6 @@
+Denvo receiver, the pattern at the largest input decoded
+
+.param power_dbm=-30
+.include rx_chain.inc
+
+.end

@@ -2,7 +2,7 @@
 
 Denvo is a 2.45 GHz on-off-keyed wake-up receiver, built as a hard macro on IHP SG13G2 for the always-on radio of a wearable patch. It runs from 1.08 to 1.32 V over 0 to 70 C and draws a few microwatts. A diode-connected NMOS envelope detector turns the matched RF input into a baseband step of under a millivolt, a capacitively coupled amplifier with pseudo-resistor feedback lifts it by about 34 dB inside a narrow band, and a hysteretic comparator slices it into a CMOS data bit. A replica detector with no RF input drives the amplifier's other input through a matched capacitor, so supply and bias drift of the detectors is common mode. A beta-multiplier reference biases the chain and holds it in reset while it starts.
 
-This is the first cut: every block is a transistor-level schematic, and none is drawn yet. The chain carries a 130 nm design to SG13G2, the receiver of the master's dissertation "Direct-Conversion Receiver Integrated in CMOS Technology for Ultra-Low-Power Applications" (Universidade Federal Rural do Semi-Árido, 2023), section 3.1, "Proposed system".
+The detector pair and the amplifier are drawn in Magic from the kit's device generators and signed off on their extracted netlists; the comparator and the bias block are transistor-level schematics with estimated wire loads. The chain carries a 130 nm design to SG13G2, the receiver of the master's dissertation "Direct-Conversion Receiver Integrated in CMOS Technology for Ultra-Low-Power Applications" (Universidade Federal Rural do Semi-Árido, 2023), section 3.1, "Proposed system".
 
 ```
             board                          denvo_rx
@@ -15,12 +15,14 @@ This is the first cut: every block is a transistor-level schematic, and none is 
 
 ## Ports
 
-| port | direction | use |
-|---|---|---|
-| rf | input | RF after the board's L-C match, DC blocked inside |
-| data | output | CMOS level, high while the carrier is on, held low during start-up |
-| trim0, trim1, trim2 | input | static comparator trim code, tied to vdd or vss; 100 is the untrimmed default |
-| vdd, vss | supply | 1.08 to 1.32 V; ground and substrate |
+| port | direction | use | legal levels |
+|---|---|---|---|
+| rf | input | RF after the board's L-C match, DC blocked inside | carrier at 2.45 GHz; decodes from -50 dBm available power up to the largest input in the results; by our estimate the sense node reaches 1.2 V peak near -10 dBm, which is the most it is meant to survive |
+| data | output | CMOS level, high while the carrier is on, held low during start-up | drives about 10 fF |
+| trim0, trim1, trim2 | input | static comparator trim code; 100 is the untrimmed default | tied to vdd or vss, never left open |
+| vdd, vss | supply | supply; ground and substrate | 1.08 to 1.32 V, 0 to 70 C |
+
+The board's series inductor is 34.3 nH with a Q of 15. It resonates the 100 fF of pad and ESD with the drawn pair's 23.1 fF at rf (an .ac of the extracted detector pair at tt).
 
 ## Results
 
@@ -52,11 +54,15 @@ Two rows are missed and stand in `signoff/pending`. At -44 dBm the comparator's 
 
 ## Running it
 
+The drawn blocks' GDS files are built from their scripts first; every target below that simulates does this itself:
+
+    make layout
+
 The main job decodes the -50 dBm pattern at typical and prints the bit errors, the swing at out, the supply power and S11:
 
     make rx
 
-The project's own tests (the measurements on waveforms with known answers):
+The project's own tests (the measurements on waveforms with known answers, and the operating-point check):
 
     make test
 
@@ -64,26 +70,38 @@ One bench at one corner, for design work:
 
     make bench BENCH=band CORNER=slow_cold
 
-The whole sign-off, as CI runs it:
+The whole sign-off of the receiver, as CI runs it (CI also runs signoff/detector_pair.toml and signoff/amplifier.toml):
 
     make signoff
 
+Runs outside CI, whose results are recorded in doc/:
+
+| target | what it runs | record |
+|---|---|---|
+| `make crossings` | each block's shortest bench at ff 70 C 1.08 V, ss with bcs passives and ff with wcs passives | doc/crossings.rst |
+| `make mismatch` | threshold on 200 samples from another seed set | doc/mismatch.rst |
+| `make strong` | the pattern at the largest input decoded, at tt | doc/crossings.rst |
+| `make guesses` | the operating point at the three corners, rewriting bench/guesses.inc and bench/receiver_guesses.inc | after a change that moves the operating point |
+| `make pictures` | the layout pictures in doc/ | |
+
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine. It runs the benches at every corner and mismatch sample, holds each figure to the specification and plants the faults in `signoff/denvo.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off command installed on this machine. It runs the benches at every corner and mismatch sample, holds each figure to the specification, checks the drawn blocks (DRC, LVS, extraction) and plants the faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
-It also needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT` (PSP 103 through OSDI), tclsh 8.6 with tcltest, and make. `.ci/run` installs tclsh, make and ngspice from Debian's packages where they are missing, and stops with a message if `signoff` or the kit is not there.
+It also needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT` (PSP 103 through OSDI), Magic, Netgen and KLayout, Python with the klayout module, tclsh 8.6 with tcltest and tcllib, and make. `.ci/run` installs tclsh, make, ngspice and python3 from Debian's packages where they are missing and the klayout module from PyPI, and stops with a message if `signoff`, the layout tools or the kit are not there.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| ip/ | one SPICE subcircuit a block, and the top cell denvo_rx |
-| bench/ | plain ngspice decks, one a bench |
-| tools/ | measure.tcl (bit reading, swing, band edges, loop gain, start-up, trip level) and trim.tcl (the trim search) |
+| ip/ | one SPICE subcircuit a block, and the top cell denvo_rx with its estimated wire and well loads |
+| layout/ | one Magic script a drawn block, and the GDS and picture helpers |
+| bench/ | plain ngspice decks, one a bench, and the includes they share |
+| tools/ | measure.tcl (bit reading, swing, rest levels, band edges, loop gain, start-up, trip level, the operating-point check), trim.tcl (the trim search), guesses.tcl (the operating-point guesses) and results.tcl (the results table) |
 | tests/ | tcltest suites, their cases and the planted faults |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review, design notes |
+| signoff/ | the locked limits, the configurations and the pending list |
+| extra/ | the configuration of the runs outside CI |
+| doc/ | design review, design notes, records of the runs outside CI, layout pictures |
 
 ## Simulation time
 
