@@ -43,7 +43,7 @@ The slow_cold figures came from a false operating point
    The first cut's ``band`` at slow_cold gave 26.7 dB, 135 kHz, and a 134 degree margin at a 51 Hz crossing in ``loop``. Newton, gmin and source stepping had all failed there, and ngspice's transient fallback had landed with rst at 1.08 V, vref at 0.196 V and out at 0.21 V, where the output NMOS is in triode. The note in the first cut blamed the OTA's tail, which in fact had 363 mV across it in that state. From a true operating point the same circuit gives 34.6 dB, 156 kHz and 131 mV of pseudo-resistor drop (``band`` at slow_cold, with the guesses below). The guess that misled Newton was the tail's, written at tt as 0.31 V below vdd, where slow_cold has it 0.09 V below.
 
 The pseudo-resistors' well loads out
-   Both minus-side pseudo-resistor devices have their well on fb, which is out. Two 1u/34u devices in one long well make about 113 um^2 with 144 um of edge, 69 fF to the substrate at 0.45 V by the kit's n-well diode, which neither the MOS model nor the extraction carries. With that diode on out, ``band`` gave 137 kHz at tt and 111 kHz at slow_cold (scratch variant of ``band``, first cut's OTA). Each pseudo-resistor is now four 1u/17u devices in series, which the layout folds into one well of 6.93 by 18.3 um a side, and the top cell carries that well as the kit's diode on out and on vref. The OTA's copies were doubled on a 0.6 uA tail to win back the rest (below).
+   Both minus-side pseudo-resistor devices have their well on fb, which is out. Two 1u/34u devices in one long well make about 113 um^2 with 144 um of edge, 69 fF to the substrate at 0.45 V by the kit's n-well diode, which neither the MOS model nor the extraction carries. With that diode on out, ``band`` gave 137 kHz at tt and 111 kHz at slow_cold (scratch variant of ``band``, first cut's OTA). Each pseudo-resistor is now four 1u/17u devices in series, which the layout folds into one well of 6.93 by 18.3 um a side, and the top cell carries that well on out and on vref as 31 fF, the value of the kit's diode at 0.45 V. The OTA's copies were doubled on a 0.6 uA tail to win back the rest (below).
 
 Moving the pseudo-resistor well off fb couples fb into the input
    With the well on each pseudo-resistor's middle node, f_low at fast_hot rose from 849 Hz to 1761 Hz; with it on inn and inp, the closed-loop gain at fast_hot fell to 21 dB (scratch variants of ``band``). In weak inversion most of a 1u/34u device's gate capacitance, about 270 fF, goes to its body. With the body on fb that capacitance is shorted, and anywhere else it couples fb into the input beside C2's 40 fF. The wells stay on fb and vref.
@@ -153,4 +153,7 @@ The comparator's tail well needed a second tap
 
 The extracted comparator loads out more than the schematic did
    The interleaved metal4 buses of the in and ref fingers couple in to ref by 11.5 fF, and in has 25.9 fF of wiring in all, where the schematic carried none. With the three blocks drawn, ``band`` gives 162 kHz at slow_cold against 172.7 kHz with the schematic comparator.
+
+The well diode stopped transients
+   With the kit's ddnwpsub diode as the pseudo-resistor well on out, ``powerup`` at fast_hot and ``threshold`` at tt stopped on a time step too small inside the diode's DC model. The well is always reverse biased and its leakage is a few fA, so the top cell carries it as a 31 fF capacitor, the diode's value at 0.45 V (29.0 fF at 0.75 V).
 

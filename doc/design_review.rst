@@ -90,7 +90,7 @@ The first cut was read again as a designer reads it: netlists, benches, the oper
    * - C3
      - The minus-side pseudo-resistors' n-well sits on fb, which is out, and loads it with 45 to 65 fF that neither the MOS model nor the extraction carries. With the first cut's OTA, a 69 fF well on out gave 137 kHz at tt and 111 kHz at slow_cold.
      - high
-     - Each pseudo-resistor is four 1u/17u devices in series, folded in the layout into one well of 6.93 by 18.3 um a side, and that well is carried on out and on vref as the kit's n-well diode in the top cell. Moving the well off fb was tried and dropped, because the devices' gate-to-body capacitance then couples fb into the input (below). The OTA's copies are doubled on a 0.6 uA tail, which gives 1.5 times the transconductance at out for 0.2 uA more.
+     - Each pseudo-resistor is four 1u/17u devices in series, folded in the layout into one well of 6.93 by 18.3 um a side, and that well is carried on out and on vref in the top cell as 31 fF, the kit's n-well diode at rest. Moving the well off fb was tried and dropped, because the devices' gate-to-body capacitance then couples fb into the input (below). The OTA's copies are doubled on a 0.6 uA tail, which gives 1.5 times the transconductance at out for 0.2 uA more.
      - ``band`` at every corner, with the wells on the schematic and the drawn amplifier.
    * - C4
      - decode_corners was missed. At -44 dBm the 1 bits are stretched (data falls 4.9 us after the carrier, against a sample 4.95 us after the bit boundary), and in the receiver bench out's rest level walked up with every 1 bit.

@@ -26,31 +26,26 @@ The board's series inductor is 34.3 nH with a Q of 15. It resonates the 100 fF o
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), simulated by `signoff sim signoff/denvo.toml BENCH` with the kit's corner models. The CI run on a clean clone of commit 78f7ff4, whose netlists and benches are this commit's, gave the same figures in build/signoff/denvo/spec/table.md. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). Mismatch rows use 30 fixed-seed samples at tt.
+The figures below are from design runs of single benches through `signoff sim` on the commit before this one or on this one, as each row says; no CI run has been made on this commit. Views: the detector pair and the amplifier extracted (C only), the comparator and the bias block schematic, unless the row says otherwise. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives).
 
-| figure | limit | tt | slow_cold | fast_hot | bench |
+| figure | limit | tt | slow_cold | fast_hot | bench and view |
 |---|---|---|---|---|---|
-| bit errors, -50 dBm pattern | 0 | 0 | | | rx_typ |
-| supply power while receiving | at most 4.0 uW | 3.43 uW | | | rx_typ |
-| out swing, -50 dBm | reported | 38.4 mV | | | rx_typ |
-| input S11 at 2.45 GHz | reported | -40.2 dB | | | rx_typ |
-| bit errors, -44 dBm pattern | 0 | **2** | **2** | 0 | rx_corners |
-| out swing, -44 dBm | reported | 164 mV | 185 mV | 136 mV | rx_corners |
-| supply power, -44 dBm | reported | 3.45 uW | 2.28 uW | 5.32 uW | rx_corners |
-| amplifier gain | reported | 34.5 dB | 26.7 dB | 34.3 dB | band |
-| lower -3 dB edge | at most 1 kHz | 166 Hz | 21 Hz | 859 Hz | band |
-| upper -3 dB edge | at least 150 kHz | 197 kHz | **135 kHz** | 246 kHz | band |
-| phase margin | at least 60 deg | 117 deg | 134 deg | 113 deg | loop |
-| unity-gain frequency of the loop | reported | 306 kHz | 0.05 kHz | 341 kHz | loop |
-| bias start-up after a supply ramp | at most 100 us | 26 us | 33 us | 45 us | startup |
-| false data edges at power-up, both ramps | 0 | 0 | 0 | 0 | powerup |
-| out against vref, 300 us after rst falls | at most 5 mV | 3.8 mV | 0.5 mV | 1.4 mV | powerup |
-| threshold error before trim, mean and 3 sigma | within 10 mV | -8.0 to 7.4 mV | | | threshold |
-| threshold error, best of eight codes (stretch) | within 5 mV | -2.1 to 2.3 mV | | | trim |
+| bit errors, -44 dBm pattern | 0 | 0 | 0 | 0 | rx_corners, before the match was retuned and the comparator's wire loads removed |
+| supply power, -44 dBm | reported | 3.91 uW | 2.66 uW | 5.91 uW | rx_corners, same run |
+| out's rest level before and after the frame, -44 dBm | reported | 0.45 / 2.92 mV | 0.32 / 2.66 mV | 0.83 / 1.76 mV | rx_corners, same run |
+| upper -3 dB edge | at least 150 kHz | 203.8 kHz | 162.1 kHz | 266.2 kHz | band, all three blocks extracted |
+| lower -3 dB edge | at most 1 kHz | 105 Hz | 31 Hz | 600 Hz | band, same run |
+| phase margin | at least 60 deg | 107.1 deg | 109.9 deg | 102.6 deg | loop, same run |
+| bias start-up | at most 100 us | 25.4 us | 34.6 us | 8.3 us | startup |
+| false data edges through the drift, both ramps | 0 | 0 | 0 | 0 | powerup |
+| out against vref through the drift | at most 5 mV | 2.14 mV | 3.22 mV | 1.11 mV | powerup |
+| comparator falling delay after a strong 1 | at most 1 us | 0.29 us | 0.28 us | 0.31 us | comparator |
+| threshold error before trim, 3 sigma of 30 samples | within 10 mV | -6.0 to 6.7 mV | | | threshold, all three blocks extracted, before the nominal was reset |
 
-S11 came out far better than the near-open node that the signal plan assumed. By our estimate the detector's 23.5 kohm filter resistor, which C1 holds at RF ground, loads the rf node to about 27 kohm, and with the inductor's 38 ohm of loss the board then sees close to 50 ohm.
+decode_typ and the power row at -50 dBm were not rerun to completion on this commit. The walk of out's rest level over the frame (C4 in doc/design_review.rst) is still about 2.5 mV at tt; it no longer costs a bit.
 
-Two rows are missed and stand in `signoff/pending`. At -44 dBm the comparator's falling edge lags the amplifier output by 2 to 4 us at tt and slow_cold, so the 0 bit after the first 1 is read as 1. The upper band edge at slow_cold is 135 kHz. At that corner the amplifier's steady state has its tail out of saturation, so the closed-loop gain is low and the loop gain stays under one in the band, and the phase margin there is read at a crossing near 50 Hz (doc/design_notes.rst). The model rows (estimated sensitivity and model agreement) wait for the model. Rows that the specification places on the extracted core (decoding at -50 dBm and the threshold error) are judged on the schematic until the blocks are drawn.
+<!-- RESULTS: written by tools/results.tcl -->
+<!-- END OF RESULTS -->
 
 ## Running it
 
@@ -105,15 +100,4 @@ It also needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT` (PSP 103 through
 
 ## Simulation time
 
-The receiver benches carry the carrier for 24 us of the frame, and ngspice's truncation error holds the step near 15 ps while it is on. Times on this machine, one ngspice thread a run, from the CI run of commit 78f7ff4 and the design runs before it:
-
-| bench | time a corner |
-|---|---|
-| rx_typ, rx_corners | 36 to 38 min, 1.2 million time points |
-| band, loop | under 10 s |
-| startup | about 30 s |
-| powerup | about 2 min |
-| threshold | about 6 s a sample |
-| trim | about 35 s a sample |
-
-The whole CI run took 2350 s (39 min) on 8 cores, set by the four receiver runs, which run side by side. On 2 cores we expect them to run two at a time, which by this estimate (not run) takes CI to about 90 minutes.
+A receiver run (rx_typ, rx_corners) took about 78 minutes a corner on this machine with the detector pair and the amplifier extracted, while other runs shared it; its time-out is 150 minutes. A 5 us receiver run took 2.6 ms of CPU a time point on the schematics and 4.3 ms with all three blocks extracted, for the same 0.10 million points. powerup takes about 4 minutes a corner through the 4 s drift, comparator about 10 minutes under load, band and loop seconds, threshold about 3 s a sample. The CI time of this commit has not been measured.
