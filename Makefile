@@ -52,13 +52,19 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 PYTHON_EXE ?= python3
 LAYOUTS := detector_pair amplifier comparator
 
-layout: $(LAYOUTS:%=build/layout/%.gds)
+layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/layout/%.spice)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# The chain simulates each drawn block from its extraction with the fingers of
+# each device joined, which keeps every parasitic and cuts the device count.
+build/layout/%.spice: build/layout/%.gds layout/fingers.py extra/extraction.toml
+	signoff extract extra/extraction.toml $*
+	$(PYTHON_EXE) layout/fingers.py build/extracted/$*.spice $@
 
 # LAYOUT PICTURES
 pictures: $(LAYOUTS:%=doc/layout_%.png)

@@ -28,6 +28,8 @@ xwell_vref vref 0 ddnwpsub w=6.93u l=18.3u
 .nodeset v(out)=0.45 v(vref)=0.45
 + v(xdut.tail)={0.977-0.9*(vdd-1.08)}
 + v(xdut.inn)={0.587-0.39*(vdd-1.08)} v(xdut.inp)={0.587-0.39*(vdd-1.08)}
++ v(xdut.mirror)={0.648+1.17*(vdd-1.2)}
++ v(xdut.drain_minus)=0.44 v(xdut.drain_plus)=0.44
 
 .control
 

@@ -45,7 +45,8 @@ tran 50n 3.03m uic
 let half = v(vdd)[length(time) - 1] / 2
 set half = "$&half"
 meas tran rst_release when v(rst)=$half fall=1
-meas tran held_data_v max v(data) from=10u to=1m
+* held low from the ramp to the release of rst, which comes before 1 ms at fast_hot_low
+meas tran held_data_v max v(data) from=10u to=$&rst_release
 meas tran t_rise when v(data)=$half rise=1 from=$&ramp_start to=$&ramp_peak
 meas tran t_fall when v(data)=$half fall=1 from=$&ramp_peak to=$&ramp_end
 meas tran supply_a avg i(vmeter) from=2.54m to=2.548m
@@ -86,9 +87,10 @@ alterparam rise_step = 40m
 alterparam fall_step = 0
 
 * TRIM CODES
-* A 0.2 us step moves the trips by under 0.01 mV against 50 ns and keeps the deck
+* A 0.1 us step moves the trips by under 0.01 mV against 50 ns and keeps the deck
 * within its time limit at slow_cold. At 0.5 us the bias block's start-up stalled on
-* a too small timestep at slow_cold.
+* a too small timestep at slow_cold, and at 0.2 us the bias stalled as data rose at
+* slow_cold_bcs and fast_hot_low.
 foreach code 0 1 2 3 4 5 6 7
   let bit0 = $code % 2
   let bit1 = floor($code / 2) % 2
@@ -97,7 +99,7 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam code1 = $&bit1
   alterparam code2 = $&bit2
   reset
-  tran 0.2u 2.76m uic
+  tran 0.1u 2.76m uic
   meas tran t_trip when v(data)=$half rise=1 from=$&ramp_start to=$&ramp_peak
   let trip_mv = 40 * (t_trip - ramp_start) / (ramp_peak - ramp_start)
   echo trip_code{$code}_mv = $&trip_mv

@@ -2,6 +2,9 @@ Denvo detector pair, keyed 2.45 GHz carrier at -50 dBm
 
 .include leaves.inc
 
+* OPERATING POINT GUESSES
+.include guesses.inc
+
 * SUPPLY AND PINS
 * The amplifier and the comparator behind the pair load det and rep as in the receiver.
 vsupply vdd 0 {vdd}

@@ -5,31 +5,31 @@
 + v(det_amplifier)={0.2201-0.6195*(vdd-1.2)-0.3036*(vdd-1.2)*(vdd-1.2)}
 + v(det_detector)={0.2201-0.6195*(vdd-1.2)-0.3036*(vdd-1.2)*(vdd-1.2)}
 + v(detector_bias)={0.7254+1.3201*(vdd-1.2)+0.1460*(vdd-1.2)*(vdd-1.2)}
-+ v(fb)={0.4519-0.0072*(vdd-1.2)+0.6130*(vdd-1.2)*(vdd-1.2)}
++ v(fb)={0.4520-0.0077*(vdd-1.2)+0.6159*(vdd-1.2)*(vdd-1.2)}
 + v(ibias_amp)={0.8536+1.5125*(vdd-1.2)+0.4594*(vdd-1.2)*(vdd-1.2)}
 + v(ibias_cmp)={0.7252+1.3188*(vdd-1.2)+0.1408*(vdd-1.2)*(vdd-1.2)}
 + v(ibias_det)={0.7254+1.3201*(vdd-1.2)+0.1460*(vdd-1.2)*(vdd-1.2)}
-+ v(out)={0.4519-0.0072*(vdd-1.2)+0.6130*(vdd-1.2)*(vdd-1.2)}
++ v(out)={0.4520-0.0077*(vdd-1.2)+0.6159*(vdd-1.2)*(vdd-1.2)}
 + v(rep)={0.2201-0.6195*(vdd-1.2)-0.3036*(vdd-1.2)*(vdd-1.2)}
 + v(rst)=0.0000
 + v(vref)={0.4515-0.0103*(vdd-1.2)+0.6124*(vdd-1.2)*(vdd-1.2)}
-+ v(xamplifier.drain_minus)={0.4399-0.0051*(vdd-1.2)+0.5245*(vdd-1.2)*(vdd-1.2)}
-+ v(xamplifier.drain_plus)={0.4410+0.0023*(vdd-1.2)+0.5302*(vdd-1.2)*(vdd-1.2)}
-+ v(xamplifier.inn)={0.5277-0.3951*(vdd-1.2)+0.5592*(vdd-1.2)*(vdd-1.2)}
-+ v(xamplifier.inp)={0.5274-0.3972*(vdd-1.2)+0.5588*(vdd-1.2)*(vdd-1.2)}
-+ v(xamplifier.middle_minus_1)={0.5200-0.3872*(vdd-1.2)+0.6452*(vdd-1.2)*(vdd-1.2)}
-+ v(xamplifier.middle_minus_2)={0.5099-0.3711*(vdd-1.2)+0.7865*(vdd-1.2)*(vdd-1.2)}
-+ v(xamplifier.middle_minus_3)={0.4941-0.3328*(vdd-1.2)+1.0505*(vdd-1.2)*(vdd-1.2)}
-+ v(xamplifier.middle_plus_1)={0.5197-0.3894*(vdd-1.2)+0.6438*(vdd-1.2)*(vdd-1.2)}
-+ v(xamplifier.middle_plus_2)={0.5096-0.3735*(vdd-1.2)+0.7839*(vdd-1.2)*(vdd-1.2)}
-+ v(xamplifier.middle_plus_3)={0.4938-0.3354*(vdd-1.2)+1.0465*(vdd-1.2)*(vdd-1.2)}
-+ v(xamplifier.mirror)={0.6485+1.1671*(vdd-1.2)-0.0231*(vdd-1.2)*(vdd-1.2)}
++ v(xamplifier.drain_minus)={0.4399-0.0051*(vdd-1.2)+0.5244*(vdd-1.2)*(vdd-1.2)}
++ v(xamplifier.drain_plus)={0.4410+0.0024*(vdd-1.2)+0.5301*(vdd-1.2)*(vdd-1.2)}
++ v(xamplifier.inn)={0.5277-0.3954*(vdd-1.2)+0.5604*(vdd-1.2)*(vdd-1.2)}
++ v(xamplifier.inp)={0.5274-0.3975*(vdd-1.2)+0.5601*(vdd-1.2)*(vdd-1.2)}
++ v(xamplifier.middle_minus_1)={0.5201-0.3876*(vdd-1.2)+0.6464*(vdd-1.2)*(vdd-1.2)}
++ v(xamplifier.middle_minus_2)={0.5099-0.3714*(vdd-1.2)+0.7877*(vdd-1.2)*(vdd-1.2)}
++ v(xamplifier.middle_minus_3)={0.4941-0.3330*(vdd-1.2)+1.0517*(vdd-1.2)*(vdd-1.2)}
++ v(xamplifier.middle_plus_1)={0.5197-0.3898*(vdd-1.2)+0.6451*(vdd-1.2)*(vdd-1.2)}
++ v(xamplifier.middle_plus_2)={0.5096-0.3738*(vdd-1.2)+0.7853*(vdd-1.2)*(vdd-1.2)}
++ v(xamplifier.middle_plus_3)={0.4938-0.3357*(vdd-1.2)+1.0480*(vdd-1.2)*(vdd-1.2)}
++ v(xamplifier.mirror)={0.6485+1.1671*(vdd-1.2)-0.0230*(vdd-1.2)*(vdd-1.2)}
 + v(xamplifier.split_minus)={0.2097+0.3412*(vdd-1.2)+0.6775*(vdd-1.2)*(vdd-1.2)}
-+ v(xamplifier.split_mirror)={0.2145+0.3702*(vdd-1.2)+0.6780*(vdd-1.2)*(vdd-1.2)}
++ v(xamplifier.split_mirror)={0.2145+0.3702*(vdd-1.2)+0.6779*(vdd-1.2)*(vdd-1.2)}
 + v(xamplifier.split_out)={0.2106+0.3460*(vdd-1.2)+0.6846*(vdd-1.2)*(vdd-1.2)}
-+ v(xamplifier.split_plus)={0.2103+0.3460*(vdd-1.2)+0.6823*(vdd-1.2)*(vdd-1.2)}
++ v(xamplifier.split_plus)={0.2103+0.3460*(vdd-1.2)+0.6822*(vdd-1.2)*(vdd-1.2)}
 + v(xamplifier.switch_gate)={1.2000+1.0000*(vdd-1.2)-0.0000*(vdd-1.2)*(vdd-1.2)}
-+ v(xamplifier.tail)={0.8632-0.9056*(vdd-1.2)+0.0737*(vdd-1.2)*(vdd-1.2)}
++ v(xamplifier.tail)={0.8632-0.9059*(vdd-1.2)+0.0749*(vdd-1.2)*(vdd-1.2)}
 + v(xbias.bias_n)={0.1789-0.4162*(vdd-1.2)-0.3043*(vdd-1.2)*(vdd-1.2)}
 + v(xbias.bias_p)={0.7923+1.4504*(vdd-1.2)+0.3095*(vdd-1.2)*(vdd-1.2)}
 + v(xbias.degenerate)={0.0705+0.0945*(vdd-1.2)+0.1566*(vdd-1.2)*(vdd-1.2)}
@@ -44,21 +44,12 @@
 + v(xbias.resistor_7)={0.0088+0.0118*(vdd-1.2)+0.0196*(vdd-1.2)*(vdd-1.2)}
 + v(xbias.start)={1.1999+0.9818*(vdd-1.2)-0.1467*(vdd-1.2)*(vdd-1.2)}
 + v(xbias.timer)={1.1996+0.9963*(vdd-1.2)-0.0147*(vdd-1.2)*(vdd-1.2)}
-+ v(xcomparator.drain_in)={0.3312-0.2034*(vdd-1.2)+0.1656*(vdd-1.2)*(vdd-1.2)}
-+ v(xcomparator.drain_ref)={0.0545+0.1008*(vdd-1.2)+0.2518*(vdd-1.2)*(vdd-1.2)}
++ v(xcomparator.drain_in)={0.3311-0.2029*(vdd-1.2)+0.1631*(vdd-1.2)*(vdd-1.2)}
++ v(xcomparator.drain_ref)={0.0546+0.0997*(vdd-1.2)+0.2574*(vdd-1.2)*(vdd-1.2)}
 + v(xcomparator.hold)={1.2000+1.0000*(vdd-1.2)-0.0001*(vdd-1.2)*(vdd-1.2)}
-+ v(xcomparator.hysteresis_in)={0.3312-0.2034*(vdd-1.2)+0.1660*(vdd-1.2)*(vdd-1.2)}
-+ v(xcomparator.hysteresis_ref)={0.6664-0.7071*(vdd-1.2)-0.2365*(vdd-1.2)*(vdd-1.2)}
-+ v(xcomparator.second)={1.1989+0.9038*(vdd-1.2)-0.7333*(vdd-1.2)*(vdd-1.2)}
-+ v(xcomparator.slice0_in)={0.6664-0.7006*(vdd-1.2)-0.1870*(vdd-1.2)*(vdd-1.2)}
-+ v(xcomparator.slice0_ref)={0.0546+0.1008*(vdd-1.2)+0.2520*(vdd-1.2)*(vdd-1.2)}
-+ v(xcomparator.slice1_in)={0.6664-0.7006*(vdd-1.2)-0.1869*(vdd-1.2)*(vdd-1.2)}
-+ v(xcomparator.slice1_ref)={0.0546+0.1008*(vdd-1.2)+0.2521*(vdd-1.2)*(vdd-1.2)}
-+ v(xcomparator.slice2_in)={0.3312-0.2034*(vdd-1.2)+0.1665*(vdd-1.2)*(vdd-1.2)}
-+ v(xcomparator.slice2_ref)={0.6664-0.7032*(vdd-1.2)-0.2067*(vdd-1.2)*(vdd-1.2)}
-+ v(xcomparator.tail)={0.6664-0.7006*(vdd-1.2)-0.1869*(vdd-1.2)*(vdd-1.2)}
-+ v(xcomparator.trim0_inverted)={1.2000+0.9997*(vdd-1.2)-0.0019*(vdd-1.2)*(vdd-1.2)}
-+ v(xcomparator.trim1_inverted)={1.2000+0.9997*(vdd-1.2)-0.0019*(vdd-1.2)*(vdd-1.2)}
-+ v(xcomparator.trim2_inverted)=0.0000
++ v(xcomparator.hysteresis_in)={0.3312-0.2029*(vdd-1.2)+0.1635*(vdd-1.2)*(vdd-1.2)}
++ v(xcomparator.hysteresis_ref)={0.6664-0.7075*(vdd-1.2)-0.2347*(vdd-1.2)*(vdd-1.2)}
++ v(xcomparator.second)={1.1989+0.9038*(vdd-1.2)-0.7330*(vdd-1.2)*(vdd-1.2)}
++ v(xcomparator.tail)={0.6664-0.7010*(vdd-1.2)-0.1850*(vdd-1.2)*(vdd-1.2)}
 + v(xdetector.sense_replica)={0.2201-0.6195*(vdd-1.2)-0.3036*(vdd-1.2)*(vdd-1.2)}
 + v(xdetector.sense_signal)={0.2201-0.6195*(vdd-1.2)-0.3036*(vdd-1.2)*(vdd-1.2)}

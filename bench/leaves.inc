@@ -13,9 +13,9 @@ cdata data 0 10f
 xwiring det_amplifier rep out vref rst ibias_det ibias_amp ibias_cmp data 0 denvo_wiring
 .include ../ip/denvo_rx.spice
 
-* OPERATING POINT GUESSES
-* Newton from a single set of guesses fails at slow_cold, where the amplifier's
-* tail sits 0.10 V below vdd against 0.56 V at fast_hot, and in some mismatch
-* samples at tt; ngspice then falls back to a transient operating point with rst
-* high. Each node's guess is a line through its three corners' values against vdd.
-.include guesses.inc
+
+* Decks that start from an operating point include guesses.inc after this file.
+* Newton from a single set of guesses fails at slow_cold and in some mismatch
+* samples at tt, and ngspice then falls back to a transient operating point with
+* rst high. The startup bench must not include it: under uic ngspice takes the
+* guesses as initial conditions, and the bias would start already running.

@@ -2,6 +2,9 @@ Denvo amplifier loop gain with Tian's probe between out and fb
 
 .include leaves.inc
 
+* OPERATING POINT GUESSES
+.include guesses.inc
+
 * BOARD
 * rf sees the generator through the match at baseband, and the pad allowance
 rsource rf_board 0 50

@@ -2,6 +2,9 @@ Denvo leaves at rest, the operating point that the other benches start from
 
 .include leaves.inc
 
+* OPERATING POINT GUESSES
+.include guesses.inc
+
 * BOARD
 rsource rf_board 0 50
 lmatch rf_board rf 34.3n

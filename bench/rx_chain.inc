@@ -58,8 +58,10 @@ end
 * PATTERN
 * Gear damps the carrier and reads the detector step low. Trap with reltol=1e-4
 * lets the truncation error hold the step near 15 ps while the carrier is on.
+* The 2 ns limit keeps trap out of a time step too small at the board's inductor
+* when data falls after the carrier has stopped, for 1 % more points.
 option method=trap
-tran 100n 67u
+tran 100n 67u 0 2n
 rusage trantime tranpoints
 linearize v(data) v(xdut.out) v(xdut.vref) v(vdd) i(vsupply)
 let data = v(data)

@@ -2,13 +2,16 @@ Denvo threshold at the amplifier output, slow ramp through the series probe
 
 * Rising trip of (out - vref) at typical with no mismatch, from the tt run of this
 * deck with --samples 0; each sample's error is its own trip less this value.
-.param nominal_trip=19.40m
+.param nominal_trip=20.06m
 .param ramp_start=20u ramp_time=60u ramp_depth=1.2m
 
 * Untrimmed code 100; the trim search sweeps these
 .param trim_bit0=0 trim_bit1=0 trim_bit2=1
 
 .include leaves.inc
+
+* OPERATING POINT GUESSES
+.include guesses.inc
 
 * BOARD
 * rf sees the generator through the match at baseband, and the pad allowance

@@ -99,6 +99,12 @@ proc guesses::main {folder leaves receiver} {
         if {$node in {vdd rf rf_board trim0 trim1 trim2}} {
             continue
         }
+
+        # The trim search runs all eight codes with these guesses, and a guess
+        # for a node that follows a trim bit holds Newton at the wrong code.
+        if {[regexp {trim\d_inverted$|slice\d_(in|ref)$} $node]} {
+            continue
+        }
         set values {}
         foreach points $corners {
             if {![dict exists $points $node]} {

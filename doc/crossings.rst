@@ -1,0 +1,130 @@
+Crossing runs
+=============
+
+The sign-off corners pair slow devices with cold and a low supply, and fast devices with heat and a high supply. The ranges allow other pairings, so ``make crossings`` runs each block's shortest bench once at the corners below, outside CI. The corners are defined in ``extra/denvo_extra.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - devices
+     - supply
+     - temperature
+     - passives
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - 0 C
+     - wcs
+   * - slow_cold_bcs
+     - ss
+     - 1.08 V
+     - 0 C
+     - bcs
+   * - fast_hot_low
+     - ff
+     - 1.08 V
+     - 70 C
+     - bcs
+   * - fast_hot_wcs
+     - ff
+     - 1.32 V
+     - 70 C
+     - wcs
+
+slow_cold is the sign-off corner and is listed for comparison. All figures below are from ``make crossings`` on the commit that added this file, with the detector pair, the amplifier and the comparator simulated from their extracted netlists (C only, fingers joined by ``layout/fingers.py``) and the bias block from its schematic. The comparator rows at slow_cold_bcs and fast_hot_low are from a second run of the ``comparator`` bench alone after the fix below.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - slow_cold
+     - slow_cold_bcs
+     - fast_hot_low
+     - fast_hot_wcs
+   * - upper -3 dB edge (band)
+     - at least 150 kHz
+     - 161.95 kHz
+     - 211.92 kHz
+     - 250.44 kHz
+     - 201.1 kHz
+   * - lower -3 dB edge (band)
+     - at most 1 kHz
+     - 31.7 Hz
+     - 41.4 Hz
+     - 554.2 Hz
+     - 476.1 Hz
+   * - mid-band gain (band)
+     - reported
+     - 34.18 dB
+     - 34.03 dB
+     - 33.67 dB
+     - 33.93 dB
+   * - phase margin (loop)
+     - at least 60 deg
+     - 109.9 deg
+     - 103.6 deg
+     - 103.9 deg
+     - 108.5 deg
+   * - bias start-up, worse ramp (startup)
+     - at most 100 us
+     - 33.7 us
+     - 24.2 us
+     - 45.8 us
+     - 66.3 us
+   * - comparator falling delay after a strong 1 (comparator)
+     - at most 1 us
+     - 0.584 us
+     - 0.591 us
+     - 0.568 us
+     - 0.613 us
+   * - comparator rising trip and hysteresis (comparator)
+     - reported
+     - 17.37 and 5.03 mV
+     - 17.28 and 4.83 mV
+     - 19.09 and 5.02 mV
+     - 18.39 and 4.97 mV
+   * - comparator supply (comparator)
+     - reported
+     - 0.148 uA
+     - 0.180 uA
+     - 0.273 uA
+     - 0.255 uA
+   * - release of rst after the 1 us ramp (comparator)
+     - reported
+     - 1842 us
+     - 1212 us
+     - 986 us
+     - 1761 us
+   * - detector step at -50 dBm (detector)
+     - reported
+     - 0.768 mV
+     - 0.753 mV
+     - 0.566 mV
+     - 0.605 mV
+   * - detector output noise (detector)
+     - reported
+     - 144.3 nV/rtHz
+     - 140.7 nV/rtHz
+     - 164.9 nV/rtHz
+     - 166.8 nV/rtHz
+   * - amplifier tail headroom (operating_point)
+     - reported
+     - 107 mV
+     - 73 mV
+     - 338 mV
+     - 611 mV
+
+Every row holds at every crossing. The narrowest margin is the amplifier's tail at slow_cold_bcs, where 73 mV remain across the tail source against 107 mV at slow_cold; the band is 212 kHz there.
+
+The start-up figure is the worse of the two ramps, and on the 1 ms ramp the bias is within 10 % of its final value when the ramp ends at every crossing. At fast_hot_low rst is released 986 us after the 1 us ramp, the shortest hold of all corners. ``powerup``, which checks that rst outlasts the 1 ms ramp, was not run at the crossings.
+
+Failures met
+------------
+
+- The comparator bench stopped on a time step too small in the bias block's ``bias_n`` as data rose during the trim-code sweep, at fast_hot_low in a first run and at slow_cold_bcs in the second. That sweep ran with a 0.2 us step. With 0.1 us both corners run through, and the sweep's trip at the default code equals the 50 ns run's to 0.01 mV at both.
+- The same bench read data as held at 1.08 V during reset at fast_hot_low. Its window ran to 1 ms, but rst is released at 986 us there, and the bench's input sits above ref at that time by design. The window now ends at the release of rst, and data stays at 9.1 mV until then.
