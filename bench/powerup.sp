@@ -8,9 +8,9 @@ Denvo power-up with no carrier, on a fast and a slow supply ramp, through the dr
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 
 * BOARD
-vgenerator generator 0 0
-rsource generator board 50
-lmatch board rf 34.3n
+* With no carrier the match's inductor is a short, so rf sees the source and the
+* pad directly.
+rsource rf 0 50
 cpad rf 0 100f
 
 * RECEIVER
@@ -26,10 +26,11 @@ set wr_vecnames
 * FAST RAMP
 * After rst falls the input pair's gate current charges inn and inp until the
 * pseudo-resistors carry it, which takes about a second at slow_cold. The run
-* follows that drift to its end with steps of up to 100 us, since a 100 ns limit
-* over 4 s would take 40 million points. With 1 ms steps the pseudo-resistors'
-* well diode stopped the fast_hot run on a time step too small.
-tran 1u 4 0 100u uic
+* follows that drift to its end with steps of up to 20 us, since a 100 ns limit
+* over 4 s would take 40 million points. Under gear, or with 100 us steps, the
+* release of rst stopped the fast_hot runs on a time step too small.
+option method=trap
+tran 1u 4 0 20u uic
 let vdd = v(vdd)
 let rst = v(xdut.rst)
 let data = v(data)
@@ -41,7 +42,9 @@ destroy all
 * SLOW RAMP
 alterparam ramp=1m
 reset
-tran 1u 4 0 100u uic
+* trap again for this run; with it set once, the slow ramp stopped at fast_hot
+option method=trap
+tran 1u 4 0 20u uic
 let vdd = v(vdd)
 let rst = v(xdut.rst)
 let data = v(data)

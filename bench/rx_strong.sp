@@ -1,6 +1,6 @@
 Denvo receiver, the pattern at the largest input decoded
 
-.param power_dbm=-30
+.param power_dbm=-40
 .include rx_chain.inc
 
 .end

@@ -128,3 +128,34 @@ Failures met
 
 - The comparator bench stopped on a time step too small in the bias block's ``bias_n`` as data rose during the trim-code sweep, at fast_hot_low in a first run and at slow_cold_bcs in the second. That sweep ran with a 0.2 us step. With 0.1 us both corners run through, and the sweep's trip at the default code equals the 50 ns run's to 0.01 mV at both.
 - The same bench read data as held at 1.08 V during reset at fast_hot_low. Its window ran to 1 ms, but rst is released at 986 us there, and the bench's input sits above ref at that time by design. The window now ends at the release of rst, and data stays at 9.1 mV until then.
+
+Largest input
+-------------
+
+``make strong`` runs the receiver pattern at tt at the largest input that we show decoding. The runs below share the chain of the sign-off runs. The -30 dBm run is ``make strong`` as it first stood, and the -36 and -40 dBm runs are copies of its deck with only the input power changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - available power
+     - bits read for 101100
+     - bit errors
+     - swing at out
+     - supply power
+   * - -30 dBm
+     - 111110
+     - 2
+     - 677.6 mV
+     - 2.03 uW
+   * - -36 dBm
+     - 111110
+     - 2
+     - 582.8 mV
+     - 3.82 uW
+   * - -40 dBm
+     - 101100
+     - 0
+     - 339.9 mV
+     - 3.77 uW
+
+Above -40 dBm the swing nears the output's limit of about 690 mV above vref, and the 0 bit after each 1 reads high (doc/design_notes.rst, "Strong inputs stretch the 1 bits"). ``rx_strong`` now runs at -40 dBm.

@@ -80,7 +80,7 @@ The first cut was read again as a designer reads it: netlists, benches, the oper
    * - C1
      - CI on a clean clone on a busy 8-core machine ended SIGNOFF FAIL. All four receiver runs (36 to 38 minutes each uncontended) hit their 40-minute time-out, so power, decode_typ and decode_corners gave no value.
      - high
-     - Every bench's time-out is at least twice its measured run time. The receiver runs start from the steady state instead of 2.5 ms after a supply ramp. A fixed 20 ps step saved a fifth of the points for a 0.9 % error in the detector step, too close to 1 % to take. The configurations of kind analog are short and run beside denvo.toml.
+     - Every bench's time-out is at least twice its measured run time. The receiver runs start from the steady state instead of 2.5 ms after a supply ramp. A fixed 20 ps step saved a fifth of the points for a 0.9 % error in the detector step, too close to 1 % to take. The configurations of kind analog are short and run beside denvo.toml. The chain simulates the three drawn blocks from their extracted netlists with each device's fingers joined into one instance, which cut the comparator from 89 devices to 34.
      - The CPU time of each bench and of the CI run, in the README.
    * - C2
      - band and loop at slow_cold were judged on ngspice's transient fallback, with rst high and vref at 0.196 V. out sat at 0.21 V with the output NMOS in triode, so every amplifier figure there described a state that the part never reaches.
@@ -96,7 +96,7 @@ The first cut was read again as a designer reads it: netlists, benches, the oper
      - decode_corners was missed. At -44 dBm the 1 bits are stretched (data falls 4.9 us after the carrier, against a sample 4.95 us after the bit boundary), and in the receiver bench out's rest level walked up with every 1 bit.
      - high
      - The comparator's hysteresis moved from a cross-coupled load to a slice switched by the output, which removes the slow latch recovery. The faster OTA of C3 brings out down sooner. The walk is re-read from the steady state of C5.
-     - ``comparator`` prints fall_delay_us at every corner and the project row comparator_fall holds it. ``rx_corners`` prints rest_before_mv and rest_after_mv. ``make strong`` decodes the largest input.
+     - ``comparator`` prints fall_delay_us at every corner and the project row comparator_fall holds it. ``rx_corners`` prints rest_before_mv and rest_after_mv. ``make strong`` decodes the pattern at -40 dBm; at -36 and -30 dBm the 1 bits still stretch past the next sample (doc/design_notes.rst).
    * - C5
      - The receiver benches started 2.5 ms after a supply ramp, with the pseudo-resistors at zero current and a lower band edge near 8 Hz, a state that the part leaves within a second.
      - medium

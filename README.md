@@ -2,7 +2,7 @@
 
 Denvo is a 2.45 GHz on-off-keyed wake-up receiver, built as a hard macro on IHP SG13G2 for the always-on radio of a wearable patch. It runs from 1.08 to 1.32 V over 0 to 70 C and draws a few microwatts. A diode-connected NMOS envelope detector turns the matched RF input into a baseband step of under a millivolt, a capacitively coupled amplifier with pseudo-resistor feedback lifts it by about 34 dB inside a narrow band, and a hysteretic comparator slices it into a CMOS data bit. A replica detector with no RF input drives the amplifier's other input through a matched capacitor, so supply and bias drift of the detectors is common mode. A beta-multiplier reference biases the chain and holds it in reset while it starts.
 
-The detector pair and the amplifier are drawn in Magic from the kit's device generators and signed off on their extracted netlists; the comparator and the bias block are transistor-level schematics with estimated wire loads. The chain carries a 130 nm design to SG13G2, the receiver of the master's dissertation "Direct-Conversion Receiver Integrated in CMOS Technology for Ultra-Low-Power Applications" (Universidade Federal Rural do Semi-Árido, 2023), section 3.1, "Proposed system".
+The detector pair, the amplifier and the comparator are drawn in Magic from the kit's device generators, and the receiver is simulated on their extracted netlists. The bias block is a transistor-level schematic, and the top cell carries estimated loads for the wires between the blocks and for the pseudo-resistor wells. The chain carries a 130 nm design to SG13G2, the receiver of the master's dissertation "Direct-Conversion Receiver Integrated in CMOS Technology for Ultra-Low-Power Applications" (Universidade Federal Rural do Semi-Árido, 2023), section 3.1, "Proposed system".
 
 ```
             board                          denvo_rx
@@ -26,26 +26,23 @@ The board's series inductor is 34.3 nH with a Q of 15. It resonates the 100 fF o
 
 ## Results
 
-The figures below are from design runs of single benches through `signoff sim` on the commit before this one or on this one, as each row says; no CI run has been made on this commit. Views: the detector pair and the amplifier extracted (C only), the comparator and the bias block schematic, unless the row says otherwise. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives).
-
-| figure | limit | tt | slow_cold | fast_hot | bench and view |
-|---|---|---|---|---|---|
-| bit errors, -44 dBm pattern | 0 | 0 | 0 | 0 | rx_corners, before the match was retuned and the comparator's wire loads removed |
-| supply power, -44 dBm | reported | 3.91 uW | 2.66 uW | 5.91 uW | rx_corners, same run |
-| out's rest level before and after the frame, -44 dBm | reported | 0.45 / 2.92 mV | 0.32 / 2.66 mV | 0.83 / 1.76 mV | rx_corners, same run |
-| upper -3 dB edge | at least 150 kHz | 203.8 kHz | 162.1 kHz | 266.2 kHz | band, all three blocks extracted |
-| lower -3 dB edge | at most 1 kHz | 105 Hz | 31 Hz | 600 Hz | band, same run |
-| phase margin | at least 60 deg | 107.1 deg | 109.9 deg | 102.6 deg | loop, same run |
-| bias start-up | at most 100 us | 25.4 us | 34.6 us | 8.3 us | startup |
-| false data edges through the drift, both ramps | 0 | 0 | 0 | 0 | powerup |
-| out against vref through the drift | at most 5 mV | 2.14 mV | 3.22 mV | 1.11 mV | powerup |
-| comparator falling delay after a strong 1 | at most 1 us | 0.29 us | 0.28 us | 0.31 us | comparator |
-| threshold error before trim, 3 sigma of 30 samples | within 10 mV | -6.0 to 6.7 mV | | | threshold, all three blocks extracted, before the nominal was reset |
-
-decode_typ and the power row at -50 dBm were not rerun to completion on this commit. The walk of out's rest level over the frame (C4 in doc/design_review.rst) is still about 2.5 mV at tt; it no longer costs a bit.
+The table below is written by `tools/results.tcl` from the spec/values.csv of the CI run named under it, one line a row and view. In every run the detector pair, the amplifier and the comparator are simulated from their extracted netlists (C only, fingers joined) and the bias block from its schematic. signoff's values.csv calls such a mixed run "schematic", and the table keeps its word. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives).
 
 <!-- RESULTS: written by tools/results.tcl -->
 <!-- END OF RESULTS -->
+
+Other figures, each from the run that it names:
+
+| figure | value | run |
+|---|---|---|
+| S11 at 2.45 GHz, tt | RUN_S11 | rx_typ in the CI run above |
+| out's rest level against vref before and after the -44 dBm frame | RUN_REST | rx_corners in the CI run above |
+| threshold error, 3 sigma of 200 samples on another seed set | -7.47 to 7.17 mV | `make mismatch`, doc/mismatch.rst |
+| every transistor row at the four crossing corners | met | `make crossings`, doc/crossings.rst |
+| largest input decoded at tt | -40 dBm (2 bit errors at -36 dBm) | `make strong` and copies of its deck, doc/crossings.rst |
+| area of the drawn detector pair, amplifier and comparator | 9438.5, 9576 and 1194 um^2 | the CI run's block configurations |
+
+The threshold row's 30 samples met it with little room in that CI run. doc/mismatch.rst gives the 200-sample figure and why the two differ.
 
 ## Running it
 
