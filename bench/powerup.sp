@@ -27,9 +27,9 @@ set wr_vecnames
 * After rst falls the input pair's gate current charges inn and inp until the
 * pseudo-resistors carry it, which takes about a second at slow_cold. The run
 * follows that drift to its end with steps of up to 20 us, since a 100 ns limit
-* over 4 s would take 40 million points. Under gear, or with 100 us steps, the
-* release of rst stopped the fast_hot runs on a time step too small.
-option method=trap
+* over 4 s would take 40 million points. Under gear, with 100 us steps, or with
+* the default trtol, the release of rst stopped some runs on a time step too small.
+option method=trap trtol=1
 tran 1u 4 0 20u uic
 let vdd = v(vdd)
 let rst = v(xdut.rst)
@@ -43,7 +43,7 @@ destroy all
 alterparam ramp=1m
 reset
 * trap again for this run; with it set once, the slow ramp stopped at fast_hot
-option method=trap
+option method=trap trtol=1
 tran 1u 4 0 20u uic
 let vdd = v(vdd)
 let rst = v(xdut.rst)

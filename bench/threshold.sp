@@ -44,9 +44,10 @@ if rst_level gt 0.1 or vref_level lt 0.4 or vref_level gt 0.52
 end
 
 * RAMP
-* Under gear the bias block's bias_n stopped on a time step too small as data rose
-* in 3 of the 240 runs of the trim search; trap runs them through.
-option method=trap
+* Under gear, and under trap with the default trtol, the bias block's bias_n
+* stopped on a time step too small as data rose in 2 or 3 of the trim search's
+* 240 runs. trtol=1 holds the step nearer the truncation error and runs them all.
+option method=trap trtol=1
 tran 20n 85u
 linearize v(out) v(vref) v(data)
 let out = v(out)

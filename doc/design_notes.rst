@@ -130,10 +130,10 @@ The receiver run stopped after a 1 bit
    The CI run after the guesses came in stopped ``rx_typ`` at 19.8 us on a time step too small at the board node, as data fell 1.8 us after the first 1 bit with the carrier off, and power and decode_typ gave no value. With no carrier the step had grown to 100 ns, and the comparator's edge then had to be met from there under trap. A scratch copy of that deck cut at 22 us stops at the same point, and with a 2 ns limit on the step it runs through, for 1 % more time points. ``bench/rx_chain.inc`` sets that limit.
 
 The bias stalled in the trim search
-   In the first CI run with the drawn comparator in the chain, 3 of the 240 transients of the trim search (samples 6, 11 and 22 at tt) stopped on a time step too small at the bias block's ``bias_n`` as data rose on the ramp, so threshold_trimmed had no value. The same runs cut out of those samples' decks stop at the same points under gear and run through under trap or with a 5 ns step limit. ``threshold`` now runs its ramp under trap, which costs nothing and moves the nominal trip by 1 uV. The ``comparator`` bench met the same stall at two crossings, where a shorter step cured it (doc/crossings.rst).
+   In the first CI run with the drawn comparator in the chain, 3 of the 240 transients of the trim search (samples 6, 11 and 22 at tt) stopped on a time step too small at the bias block's ``bias_n`` as data rose on the ramp, so threshold_trimmed had no value. The same runs cut out of those samples' decks stop at the same points under gear and run through under trap or with a 5 ns step limit. ``threshold`` then ran its ramp under trap, which moved the nominal trip by 1 uV, but the next CI run stopped 2 other trim runs the same way. With trap and ``trtol=1``, which holds the step closer to the local truncation error, all 240 runs of a scratch trim search at tt went through, for about 0.5 % more points in one sample's run. The ``comparator`` bench met the same stall at two crossings, where a shorter step cured it (doc/crossings.rst).
 
 The release of rst stopped the power-up run
-   The same CI run stopped ``powerup`` at tt and fast_hot on a time step too small, each time as rst was released, with the step falling from its 100 us limit. The node named was first the board's inductor and, once the board was reduced to the source and pad that rf sees at baseband, rf itself, so the named node only shows where the collapse ended. Scratch copies of the fast_hot deck failed under trap with 100 us steps and under gear with 20 us steps, and ran through both ramps under trap with 20 us steps. ``powerup`` now runs that way, at about five times the points. It sets trap before each ramp, as the scratch copies did; a first version that set it once stopped on the slow ramp at fast_hot.
+   The same CI run stopped ``powerup`` at tt and fast_hot on a time step too small, each time as rst was released, with the step falling from its 100 us limit. The node named was first the board's inductor and, once the board was reduced to the source and pad that rf sees at baseband, rf itself, so the named node only shows where the collapse ended. Scratch copies of the fast_hot deck failed under trap with 100 us steps and under gear with 20 us steps, and ran through both ramps under trap with 20 us steps. ``powerup`` ran that way at about five times the points, setting trap before each ramp, since a first version that set it once stopped on the slow ramp at fast_hot. The next CI run still stopped the slow ramp at tt, just before the release. With ``trtol=1`` added, a scratch ``signoff sim powerup`` ran both ramps at all three corners.
 
 Strong inputs stretch the 1 bits
    ``make strong`` at -30 dBm read 111110 for 101100. The amplifier's output rails at about 680 mV above vref, and data falls 4.7 us after the carrier ends. The bit reader samples each bit 4 us after the point where data first rose plus whole bit times, 4.3 us after the carrier ends in this run, so the 0 bit after each 1 reads high. Scratch copies of the same deck read the pattern with two errors at -36 dBm and without error at -40 dBm, so -40 dBm is the largest input that we show decoding, and ``rx_strong`` runs there. A faster recovery from saturation, such as a clamp on out, is not built.

@@ -35,8 +35,8 @@ Other figures, each from the run that it names:
 
 | figure | value | run |
 |---|---|---|
-| S11 at 2.45 GHz, tt | RUN_S11 | rx_typ in the CI run above |
-| out's rest level against vref before and after the -44 dBm frame | RUN_REST | rx_corners in the CI run above |
+| S11 at 2.45 GHz, tt | -31.6 dB | rx_typ in the CI run above |
+| out's rest level against vref before and after the -44 dBm frame | 0.49 and 2.69 mV at tt, -0.13 and 1.78 mV at slow_cold, 0.81 and 1.36 mV at fast_hot | rx_corners in the CI run above |
 | threshold error, 3 sigma of 200 samples on another seed set | -7.47 to 7.17 mV | `make mismatch`, doc/mismatch.rst |
 | every transistor row at the four crossing corners | met | `make crossings`, doc/crossings.rst |
 | largest input decoded at tt | -40 dBm (2 bit errors at -36 dBm) | `make strong` and copies of its deck, doc/crossings.rst |
@@ -97,4 +97,16 @@ It also needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT` (PSP 103 through
 
 ## Simulation time
 
-A receiver run (rx_typ, rx_corners) took about 78 minutes a corner on this machine with the detector pair and the amplifier extracted, while other runs shared it; its time-out is 150 minutes. A 5 us receiver run took 2.6 ms of CPU a time point on the schematics and 4.3 ms with all three blocks extracted, for the same 0.10 million points. powerup takes about 4 minutes a corner through the 4 s drift, comparator about 10 minutes under load, band and loop seconds, threshold about 3 s a sample. The CI time of this commit has not been measured.
+The times below are wall-clock times of each run folder in the CI run named under Results, on this 8-core machine while `make strong` shared it. Every ngspice run is single-threaded.
+
+| bench | runs | longest run |
+|---|---|---|
+| rx_typ, rx_corners | 4 | 33 min (about 1.9 thousand s of transient analysis for 1.62 million points, 1.2 ms a point) |
+| powerup | 3 | 8.3 min |
+| comparator | 3 | 4.3 min |
+| trim | 30 | 45 s |
+| startup | 3 | 23 s |
+| threshold | 30 | 8 s |
+| band, loop | 6 | 2 s |
+
+The whole of `.ci/run` took CI_SECONDS s. Each bench's time-out in signoff/denvo.toml is at least twice its longest run here.
