@@ -132,7 +132,7 @@ Failures met
 Largest input
 -------------
 
-``make strong`` runs the receiver pattern at tt at the largest input that we show decoding. The runs below share the chain of the sign-off runs. The -30 dBm run is ``make strong`` as it first stood, and the -36 and -40 dBm runs are copies of its deck with only the input power changed.
+``make strong`` runs the receiver pattern at tt at the largest input that we show decoding. The runs below share the chain of the sign-off runs. The -30 dBm run is ``make strong`` as it first stood, and the -36 and -40 dBm runs are copies of its deck with only the input power changed. ``make strong`` at -40 dBm, run afterwards, gave the same figures as the copy.
 
 .. list-table::
    :header-rows: 1

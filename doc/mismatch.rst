@@ -3,7 +3,7 @@ Mismatch run
 
 The sign-off judges threshold_error on 30 mismatch samples at tt. ``make mismatch`` runs the same ``threshold`` bench on 200 samples from another seed set (``--seed 1000``), outside CI, to see whether the 30 samples tell the truth about the spread.
 
-The run was made with ``make mismatch`` on the commit that added this file, with the detector pair, the amplifier and the comparator simulated from their extracted netlists (C only) and the bias block from its schematic. Each sample's error is its rising trip at out less the nominal of 20.06 mV, the trip of the same deck at tt without mismatch.
+The run was made with ``make mismatch`` on the state of commit ab1d044 before its threshold ramp moved to trap (which moved the nominal trip by 1 uV), with the detector pair, the amplifier and the comparator simulated from their extracted netlists (C only) and the bias block from its schematic. Each sample's error is its rising trip at out less the nominal of 20.06 mV, the trip of the same deck at tt without mismatch.
 
 Results
 -------
@@ -30,4 +30,4 @@ Results
 
 The row's limit is 10 mV either way at three standard deviations, so the 200 samples leave 2.5 mV of margin.
 
-The sign-off's 30 samples (seed set 1) in the CI run of the same commit spread more evenly, from -5.94 to 5.43 mV, with a standard deviation of 3.27 mV, and their mean less three standard deviations is -9.97 mV, just inside the limit. Thirty samples give the standard deviation to about 13 %, and the same seeds on Magic's per-finger netlists gave 2.12 mV in a design run of the previous commit, so a change to a netlist draws different samples. The sign-off figure may therefore land on either side of the limit after a change that leaves the circuit's spread alone. We take the 200 samples as the better estimate of the spread, and a further cut in the comparator's offset (a larger pair or longer loads) is the fix if the 30-sample figure crosses the limit. Trimming is not part of this run.
+The sign-off's 30 samples (seed set 1) in the CI run of commit e034594 spread more evenly, from -5.92 to 5.09 mV, with a standard deviation of 3.25 mV, and their mean less three standard deviations is -9.85 mV, just inside the limit. Thirty samples give the standard deviation to about 13 %, and the same seeds on Magic's per-finger netlists gave 2.12 mV in a design run of the previous commit, so a change to a netlist draws different samples. The sign-off figure may therefore land on either side of the limit after a change that leaves the circuit's spread alone. We take the 200 samples as the better estimate of the spread, and a further cut in the comparator's offset (a larger pair or longer loads) is the fix if the 30-sample figure crosses the limit. Trimming is not part of this run.

@@ -29,7 +29,26 @@ The board's series inductor is 34.3 nH with a Q of 15. It resonates the 100 fF o
 The table below is written by `tools/results.tcl` from the spec/values.csv of the CI run named under it, one line a row and view. In every run the detector pair, the amplifier and the comparator are simulated from their extracted netlists (C only, fingers joined) and the bias block from its schematic. signoff's values.csv calls such a mixed run "schematic", and the table keeps its word. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives).
 
 <!-- RESULTS: written by tools/results.tcl -->
+| row | limit | unit | view | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| power | at most 4.0 | uW | schematic | 3.684 |  |  |
+| decode_typ | at most 0 | bits | schematic | 0 |  |  |
+| decode_corners | at most 0 | bits | schematic | 0 | 0 | 0 |
+| band_low | at most 1000 | Hz | schematic | 105 | 31.65 | 600 |
+| band_high | at least 150 | kHz | schematic | 204.2 | 162 | 267.5 |
+| phase_margin | at least 60 | deg | schematic | 107.1 | 109.9 | 102.6 |
+| startup | at most 100 | us | schematic | 26.63 | 33.68 | 45.99 |
+| threshold_error | at least -10, at most 10 | mV | schematic | -9.852 to 9.643 |  |  |
+| threshold_trimmed | at least -5, at most 5 (stretch) | mV | schematic | -2.46 to 1.913 |  |  |
+| sensitivity | at most -50 | dBm | none | no value | | |
+| sensitivity_stretch | at most -55 (stretch) | dBm | none | no value | | |
+| model_agreement | at least -1.5, at most 1.5 | dB | none | no value | | |
+| powerup_quiet | at most 0 | edges | schematic | 0 | 0 | 0 |
+| comparator_fall | at most 1.0 | us | schematic | 0.55 | 0.584 | 0.564 |
+| powerup_settled | at most 5 | mV | schematic | 2.163 | 3.43 | 1.11 |
 <!-- END OF RESULTS -->
+
+The table is from `.ci/run` on a clean clone of commit e034594, beside ../shared and with an empty HOME, which exited 0 with signoff/denvo.toml at SIGNOFF OPEN (only the model's rows and parts pending) and the three block configurations at SIGNOFF PASS. This commit changes only the documents.
 
 Other figures, each from the run that it names:
 
@@ -62,7 +81,7 @@ One bench at one corner, for design work:
 
     make bench BENCH=band CORNER=slow_cold
 
-The whole sign-off of the receiver, as CI runs it (CI also runs signoff/detector_pair.toml and signoff/amplifier.toml):
+The whole sign-off of the receiver, as CI runs it (CI also runs signoff/detector_pair.toml, signoff/amplifier.toml and signoff/comparator.toml):
 
     make signoff
 
@@ -97,16 +116,16 @@ It also needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT` (PSP 103 through
 
 ## Simulation time
 
-The times below are wall-clock times of each run folder in the CI run named under Results, on this 8-core machine while `make strong` shared it. Every ngspice run is single-threaded.
+The times below are wall-clock times of each run folder in the CI run named under Results, on this 8-core machine with nothing else running. Every ngspice run is single-threaded.
 
 | bench | runs | longest run |
 |---|---|---|
-| rx_typ, rx_corners | 4 | 33 min (about 1.9 thousand s of transient analysis for 1.62 million points, 1.2 ms a point) |
-| powerup | 3 | 8.3 min |
-| comparator | 3 | 4.3 min |
-| trim | 30 | 45 s |
-| startup | 3 | 23 s |
-| threshold | 30 | 8 s |
+| rx_typ, rx_corners | 4 | 33.5 min (about 1.9 thousand s of transient analysis for 1.62 million points, 1.2 ms a point) |
+| powerup | 3 | 6.7 min |
+| comparator | 3 | 3.9 min |
+| trim | 30 | 53 s |
+| startup | 3 | 25 s |
+| threshold | 30 | 9 s |
 | band, loop | 6 | 2 s |
 
-The whole of `.ci/run` took CI_SECONDS s. Each bench's time-out in signoff/denvo.toml is at least twice its longest run here.
+The whole of `.ci/run` took 2041 s. Each bench's time-out in signoff/denvo.toml is at least twice its longest run here.
