@@ -13,7 +13,6 @@ cdata data 0 10f
 xwiring det_amplifier rep out vref rst ibias_det ibias_amp ibias_cmp data 0 denvo_wiring
 .include ../ip/denvo_rx.spice
 
-
 * Decks that start from an operating point include guesses.inc after this file.
 * Newton from a single set of guesses fails at slow_cold and in some mismatch
 * samples at tt, and ngspice then falls back to a transient operating point with

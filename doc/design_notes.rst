@@ -118,7 +118,7 @@ Device internals in the guesses
    The first generated guesses took every vector of ``print all``, including the kit devices' own inner nodes (such as a MIM's terminal 1) and the deck's own vectors, and ngspice refused the .nodeset line. The generator now keeps node names with at most one level of hierarchy and leaves out nets that the extraction named by position.
 
 Guesses started the bias under uic
-   The generated guesses sat in ``bench/leaves.inc``, which ``startup`` also includes, and under ``uic`` ngspice takes nodesets as initial conditions. The bias then started from its running state, and the CI run after the guesses came in let the planted open start-up injector pass. Only the decks that start from an operating point include ``bench/guesses.inc`` now. ``signoff sim startup`` at slow_cold on the schematic gives 33.7 us, and 161.6 us with the fault patched into a copy, against a limit of 100 us.
+   The generated guesses sat in ``bench/leaves.inc``, which ``startup`` also includes, and under ``uic`` ngspice takes nodesets as initial conditions. The bias then started from its running state, and the CI run after the guesses came in let the planted open start-up injector pass. Only the decks that start from an operating point include ``bench/guesses.inc`` now. ``signoff sim startup`` at slow_cold, with the detector pair and the amplifier extracted and the other blocks schematic, gives 33.7 us, and 161.6 us with the fault patched into a copy, against a limit of 100 us.
 
 Guesses held the trim pins' nodes
    The same CI run's trim search failed in all 30 samples: at code 000 the operating point fell back with rst high. The guesses held the nodes that follow a trim bit (the inverted trim lines and the slice sources) at their code 100 values, and Newton did not leave them. ``tools/guesses.tcl`` now leaves those nodes out, and a scratch copy of the trim deck at code 000 finds the operating point with rst low, with ``alter`` or ``alterparam`` alike.
@@ -127,13 +127,13 @@ A 100 ns step over four seconds
    ``powerup`` with ``tran 100n 4`` ran for over 16 minutes at slow_cold before it was stopped, since ngspice limits the step to the print step. With a 1 ms limit the fast_hot run stopped on a time step too small in the pseudo-resistors' well diode. A 100 us limit runs both ramps at every corner in about 4 minutes.
 
 The receiver run stopped after a 1 bit
-   The CI run after the guesses came in stopped ``rx_typ`` at 19.8 us on a time step too small at the board node, as data fell 1.8 us after the first 1 bit with the carrier off, and power and decode_typ gave no value. With no carrier the step had grown to 100 ns, and the comparator's edge then had to be met from there under trap. A scratch copy of that deck cut at 22 us stops at the same point, and with a 2 ns limit on the step it runs through, for 1 % more time points. ``bench/rx_chain.inc`` sets that limit.
+   The CI run after the guesses came in stopped ``rx_typ`` at 19.8 us on a time step too small at the board node, as data fell 1.8 us after the first 1 bit with the carrier off, and power and decode_typ gave no value. With no carrier the step had grown to 100 ns, and the comparator's edge then had to be met from there under trap. A scratch copy of that deck cut at 22 us stops at the same point, and with a 2 ns limit on the step it runs through, for about 1 % more time points. ``bench/rx_chain.inc`` sets that limit.
 
 The bias stalled in the trim search
    In the first CI run with the drawn comparator in the chain, 3 of the 240 transients of the trim search (samples 6, 11 and 22 at tt) stopped on a time step too small at the bias block's ``bias_n`` as data rose on the ramp, so threshold_trimmed had no value. The same runs cut out of those samples' decks stop at the same points under gear and run through under trap or with a 5 ns step limit. ``threshold`` then ran its ramp under trap, which moved the nominal trip by 1 uV, but the next CI run stopped 2 other trim runs the same way. With trap and ``trtol=1``, which holds the step closer to the local truncation error, all 240 runs of a scratch trim search at tt went through, for about 0.5 % more points in one sample's run. The ``comparator`` bench met the same stall at two crossings, where a shorter step cured it (doc/crossings.rst).
 
 The release of rst stopped the power-up run
-   The same CI run stopped ``powerup`` at tt and fast_hot on a time step too small, each time as rst was released, with the step falling from its 100 us limit. The node named was first the board's inductor and, once the board was reduced to the source and pad that rf sees at baseband, rf itself, so the named node only shows where the collapse ended. Scratch copies of the fast_hot deck failed under trap with 100 us steps and under gear with 20 us steps, and ran through both ramps under trap with 20 us steps. ``powerup`` ran that way at about five times the points, setting trap before each ramp, since a first version that set it once stopped on the slow ramp at fast_hot. The next CI run still stopped the slow ramp at tt, just before the release. With ``trtol=1`` added, a scratch ``signoff sim powerup`` ran both ramps at all three corners.
+   The same CI run stopped ``powerup`` at tt and fast_hot on a time step too small, each time as rst was released, with the step falling from its 100 us limit. The node named was first the board node beside the inductor and, once the board was reduced to the source and pad that rf sees at baseband, rf itself, so the named node only shows where the collapse ended. Scratch copies of the fast_hot deck failed under trap with 100 us steps and under gear with 20 us steps, and ran through both ramps under trap with 20 us steps. ``powerup`` ran that way at about five times the points, setting trap before each ramp, since a first version that set it once stopped on the slow ramp at fast_hot. The next CI run still stopped the slow ramp at tt, just before the release. With ``trtol=1`` added, a scratch ``signoff sim powerup`` ran both ramps at all three corners.
 
 Strong inputs stretch the 1 bits
    ``make strong`` at -30 dBm read 111110 for 101100. The amplifier's output rails at about 680 mV above vref, and data falls 4.7 us after the carrier ends. The bit reader samples each bit 4 us after the point where data first rose plus whole bit times, 4.3 us after the carrier ends in this run, so the 0 bit after each 1 reads high. Scratch copies of the same deck read the pattern with two errors at -36 dBm and without error at -40 dBm, so -40 dBm is the largest input that we show decoding, and ``rx_strong`` runs there. A faster recovery from saturation, such as a clamp on out, is not built.
@@ -175,9 +175,8 @@ The extracted comparator loads out more than the schematic did
 The well diode stopped transients
    With the kit's ddnwpsub diode as the pseudo-resistor well on out, ``powerup`` at fast_hot and ``threshold`` at tt stopped on a time step too small inside the diode's DC model. The well is always reverse biased and its leakage is a few fA, so the top cell carries it as a 31 fF capacitor, the diode's value at 0.45 V (29.0 fF at 0.75 V).
 
-
 Magic's netlist has a device for every finger
-   The extracted comparator has 89 transistors against 36 on the schematic, and a 5 us receiver run took 1.7 times as long a point with the three blocks extracted as on the schematics, about two hours for ``rx_typ``. ``layout/fingers.py`` now joins the fingers of each device (same model, size, gate, bulk and source-drain pair) into one instance with a multiplier, which leaves 12, 39 and 34 devices in the detector pair, the amplifier and the comparator. The chain and the block configurations simulate these netlists, and each block's sign-off matches them against its schematic.
+   The extracted comparator has 89 transistors against 36 on the schematic, and a 5 us receiver run took 1.7 times as long a point with the three blocks extracted as on the schematics, about two hours for ``rx_typ`` by that ratio. ``layout/fingers.py`` now joins the fingers of each device (same model, size, gate, bulk and source-drain pair) into one instance with a multiplier, which leaves 12, 39 and 34 devices in the detector pair, the amplifier and the comparator. The chain and the block configurations simulate these netlists, and each block's sign-off matches them against its schematic.
 
 Joining fingers with ng moved the band
-   The first joined netlists gave each device ``ng`` equal to its finger count, as the schematic does. ``band`` at slow_cold then gave 168.5 kHz against 161.8 kHz on Magic's netlist, and almost all of the difference came from the comparator, whose input pair loads out. The kit's model shares some per-instance terms out over ``ng`` fingers, so the two netlists are not the same circuit. With ``m`` and the fingers' mean junction areas the joined netlist gives 161.95 kHz, within 0.1 % of Magic's.
+   The first joined netlists gave each device ``ng`` equal to its finger count, as the schematic does. ``band`` at slow_cold then gave 168.5 kHz against 161.8 kHz on Magic's netlist, and almost all of the difference came from the comparator, whose input pair loads out. The kit's model does not treat one instance of ``ng`` fingers as that many separate instances, so the two netlists are not the same circuit. With ``m`` and the fingers' mean junction areas the joined netlist gives 161.95 kHz, within 0.1 % of Magic's.

@@ -105,5 +105,5 @@ The first cut was read again as a designer reads it: netlists, benches, the oper
    * - C6
      - ``powerup`` stopped watching about 3 ms after rst fell, while the drift of the amplifier's inputs lasts about a second. out moved 3.3 mV during it at slow_cold.
      - medium
-     - ``powerup`` follows both ramps for 4 s with steps of up to 100 us once nothing moves fast. The drift is over by about 2 s at slow_cold.
+     - ``powerup`` follows both ramps for 4 s under trap with steps of up to 20 us. The drift is over by about 2 s at slow_cold.
      - ``powerup`` at every corner, rows powerup_quiet and powerup_settled.

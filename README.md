@@ -50,14 +50,14 @@ The table below is written by `tools/results.tcl` from the spec/values.csv of th
 
 The table is from `.ci/run` on a clean clone of commit e034594, beside ../shared and with an empty HOME, which exited 0 with signoff/denvo.toml at SIGNOFF OPEN (only the model's rows and parts pending) and the three block configurations at SIGNOFF PASS. This commit changes only the documents.
 
-Other figures, each from the run that it names:
+Other figures, each from the run that it names, all with the three core blocks extracted and the bias block schematic:
 
 | figure | value | run |
 |---|---|---|
 | S11 at 2.45 GHz, tt | -31.6 dB | rx_typ in the CI run above |
 | out's rest level against vref before and after the -44 dBm frame | 0.49 and 2.69 mV at tt, -0.13 and 1.78 mV at slow_cold, 0.81 and 1.36 mV at fast_hot | rx_corners in the CI run above |
 | threshold error, 3 sigma of 200 samples on another seed set | -7.47 to 7.17 mV | `make mismatch`, doc/mismatch.rst |
-| every transistor row at the four crossing corners | met | `make crossings`, doc/crossings.rst |
+| band, loop, startup and comparator rows at the four crossing corners | met | `make crossings`, doc/crossings.rst |
 | largest input decoded at tt | -40 dBm (2 bit errors at -36 dBm) | `make strong` and copies of its deck, doc/crossings.rst |
 | area of the drawn detector pair, amplifier and comparator | 9438.5, 9576 and 1194 um^2 | the CI run's block configurations |
 
