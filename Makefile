@@ -2,13 +2,40 @@ CONFIG := signoff/denvo.toml
 CORNER := tt
 BENCH := rx_typ
 
-.PHONY: all test rx bench guesses crossings strong mismatch signoff layout pictures clean
+.PHONY: all test rx bench guesses crossings strong mismatch ber fault-model plots signoff layout pictures clean
 
 all: test signoff
 
 # TESTS
 test:
 	tclsh tests/all.tcl
+
+# MODEL
+# Both simulators' testbenches; the model bench builds its own in its run folder.
+.PHONY: model
+model:
+	tclsh tools/model.tcl build build/model
+
+# BIT-ERROR RATE
+# The model at tt with noise, 2500 frames (20,000 bits) at each power from -60
+# to -44 dBm; outside CI, with results in doc/ber.rst. MODEL_RUN may name the
+# folder of an earlier model bench run at tt to take its parameters from.
+BER_FRAMES := 2500
+MODEL_RUN := build/ber/run
+
+$(MODEL_RUN)/spec/model/tt/model.params:
+	$(MAKE) layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(MODEL_RUN)
+
+ber: $(MODEL_RUN)/spec/model/tt/model.params
+	tclsh tools/ber.tcl $< build/ber $(BER_FRAMES) build/ber/ber.txt
+	tclsh tools/plot.tcl ber build/ber/ber.txt doc/ber.png
+
+# MODEL FAULT
+# The detector bias slip in a copy, and the model bench at tt on both; outside CI,
+# with results in doc/ber.rst.
+fault-model: layout
+	tclsh tools/fault_model.tcl tests/faults/detector_bias_narrow.patch $(CONFIG) build/fault_model
 
 # MAIN JOB
 rx: layout
@@ -66,8 +93,17 @@ build/layout/%.spice: build/layout/%.gds layout/fingers.py extra/extraction.toml
 	signoff extract extra/extraction.toml $*
 	$(PYTHON_EXE) layout/fingers.py build/extracted/$*.spice $@
 
-# LAYOUT PICTURES
+# LAYOUT PICTURES AND CURVES
 pictures: $(LAYOUTS:%=doc/layout_%.png)
+
+# The datasheet's curves from a run of the band and startup benches at three
+# corners and from the model bench's run at tt
+plots: layout $(MODEL_RUN)/spec/model/tt/model.params
+	signoff sim $(CONFIG) band startup --samples 0 --corner tt,slow_cold,fast_hot --out build/plots -j 2
+	tclsh tools/plot.tcl band build/plots doc/band.png
+	tclsh tools/plot.tcl startup build/plots doc/startup.png
+	tclsh tools/detector_points.tcl $(MODEL_RUN)/spec/model/tt build/plots/detector.txt
+	tclsh tools/plot.tcl detector build/plots/detector.txt doc/detector.png
 
 doc/layout_%.png: build/layout/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@

@@ -6,11 +6,8 @@
 .param bit1=1 bit2=0 bit3=1 bit4=1 bit5=0 bit6=0
 .param frame_end={frame_start+8*bit_time}
 
-* GENERATOR
-* Available power P from 50 ohm needs an EMF of sqrt(8 R P) peak.
-.param carrier=2.45g
-.param emf={sqrt(8*50*1e-3*pwr(10, power_dbm/10))}
-* keying envelope with 20 ns edges; its corners are the transient's breakpoints
+* KEYING
+* 20 ns edges; the envelope's corners are the transient's breakpoints
 venvelope envelope 0 pwl(0 0
 + {frame_start+1*bit_time} 0     {frame_start+1*bit_time+edge} {bit1}
 + {frame_start+2*bit_time} {bit1} {frame_start+2*bit_time+edge} {bit2}
@@ -19,29 +16,9 @@ venvelope envelope 0 pwl(0 0
 + {frame_start+5*bit_time} {bit4} {frame_start+5*bit_time+edge} {bit5}
 + {frame_start+6*bit_time} {bit5} {frame_start+6*bit_time+edge} {bit6}
 + {frame_start+7*bit_time} {bit6} {frame_start+7*bit_time+edge} 0)
-bgenerator carrier_emf 0 v={emf}*v(envelope)*sin(2*3.14159265358979*carrier*time)
-* zero in the transient, the AC drive for the S11 run
-vreflection generator carrier_emf dc 0 ac 1
-rsource generator board 50
 
-* BOARD MATCH
-* Series L resonates the 100 fF pad allowance and the drawn detector pair's 23.1 fF
-* input (an .ac of rf at tt on the extracted pair) at the carrier, with the
-* inductor's loss for Q_L = 15.
-.param l_match=34.3n
-lmatch board match {l_match}
-rloss match rf {2*3.14159265358979*carrier*l_match/15}
-cpad rf 0 100f
-
-* RECEIVER
-.include ../ip/denvo_rx.spice
-vsupply vdd 0 {vdd}
-xdut rf data 0 0 vdd vdd 0 denvo_rx
-cdata data 0 10f
-
-* OPERATING POINT GUESSES
-* The leaf benches' guesses, for the hierarchy of denvo_rx
-.include receiver_guesses.inc
+* GENERATOR, BOARD AND RECEIVER
+.include rx_board.inc
 
 .control
 save v(data) v(xdut.out) v(xdut.vref) v(xdut.rst) v(vdd) i(vsupply) v(board) i(vreflection)

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note is a design failure that we met while building the first cut, with its cause and the fix. All figures are from the schematic. Where a note names a bench, the figure is from that bench at the corner given; where it says scratch, it is from a throwaway variant of a bench or block run while designing, which is not kept.
+Each note is a design failure that we met while building Denvo, with its cause and the fix. Notes from the first cut give figures from the schematic. Later notes name their view: the schematic, the chain with the drawn blocks extracted, or the model. Where a note names a bench, the figure is from that bench at the corner given; where it says scratch, it is from a throwaway variant of a bench or block run while designing, which is not kept.
 
 Detector pair
 -------------
@@ -94,10 +94,10 @@ Chain benches
 -------------
 
 Newton does not find the operating point from zero
-   With the pseudo-resistors near 1e10 ohm and the comparator's latch, ngspice's Newton, gmin and source stepping all fail, and the transient fallback lands on states with rst high or vref near 0.2 V. The leaf benches start from ``bench/leaves_nodeset.inc``, the tt operating point written against vdd. At slow_cold Newton still fails and the fallback is used, which signoff reports as a note. The receiver benches (``rx_typ``, ``rx_corners``, ``powerup``) avoid the operating point and start from a 1 us supply ramp, as the part does, with the frame 2.5 ms later.
+   With the pseudo-resistors near 1e10 ohm and the comparator's latch, ngspice's Newton, gmin and source stepping all fail from zero, and the transient fallback lands on states with rst high or vref near 0.2 V. The first cut's leaf benches started from a hand-written set of guesses and its receiver benches from a supply ramp. Every deck that starts from an operating point now includes the generated guesses below (``bench/guesses.inc``, or ``bench/receiver_guesses.inc`` for the hierarchy of denvo_rx).
 
 Mismatch samples lost the operating point
-   The first ``threshold`` run at tt had no operating-point guesses, and 21 of its 30 mismatch samples came out of ngspice's fallback with rst high, so data never rose. The bench now includes ``bench/leaves_nodeset.inc``, and all 30 samples start with rst low.
+   The first ``threshold`` run at tt had no operating-point guesses, and 21 of its 30 mismatch samples came out of ngspice's fallback with rst high, so data never rose. With guesses all 30 samples start with rst low.
 
 The kit ignores nf
    ``nf=`` on sg13_lv_nmos and sg13_lv_pmos is accepted and silently does nothing, because the kit's finger count is ``ng``. Multi-finger devices use ``ng`` with their junction areas given for the fingers.
@@ -141,6 +141,18 @@ Strong inputs stretch the 1 bits
 The drawn detector pair detuned the match
    The extracted pair presents 23.1 fF at rf against 13.8 fF on the schematic, mostly the coupling MIM's bottom plate and the rf route, so the 37.1 nH inductor put the resonance 4 % off the carrier. ``detector`` at tt gave a step of 0.51 mV at -50 dBm. The board's inductor is now 34.3 nH for 123.1 fF, which gives 0.69 mV. The rest of the loss against the schematic's 0.79 mV is the sense node's 12.7 fF of wiring, which the schematic had put at 3 fF.
 
+
+Model
+-----
+
+The reset held a noise sample for the whole frame
+   The first bit-error runs of the model gave about 4 % at -48 dBm, the same as at -50 dBm, a floor that no power removed (500 frames with noise at tt's characterised parameters, seed 5, scratch runs of the testbench). Each frame starts with rst high, and the amplifier model's reset sets its high-pass state to the present input, which then held that instant's noise sample, about 6.6 mV at out, as an offset until the next frame. The transistor part never carries such an offset, since it spends its life in steady state. The testbench now feeds noise only once rst is low, and the same runs give no error at -48 and -50 dBm in 8000 bits each.
+
+A single detector pole widens the model's band
+   The detector pair's output, loaded by the amplifier, is not one pole. Its divider against the amplifier's input dips to 0.67 near 560 kHz and climbs back to 0.97 near 2.4 MHz, so the model's first-order pole at the first -3 dB crossing puts the cascade's upper edge about 8 % above the measured band (220.8 against 204.2 kHz at tt, model bench). The model keeps the single pole. Its noise is sized to the variance that .noise gives over the measured band, and its agreement is read in the middle of a bit, where the upper edge has settled.
+
+ngspice's rusage reports wall-clock time
+   The ngspice here is built with OpenMP, and its ``rusage`` gives wall-clock seconds and no ``cputime``. The model bench takes the transistor reference's CPU time from the shell's ``times`` after the run instead.
 
 Layout
 ------

@@ -90,48 +90,120 @@ proc cell {values row netlist corner} {
     return [expr {$low eq $high ? $low : "$low to $high"}]
 }
 
-proc main {config spec markdown} {
+# The bench that a row's figure comes from
+proc read_benches {config} {
+    set text [read_file $config]
+    set benches {}
+    if {[regexp -line {^include\s*=\s*"([^"]+)"} $text -> included]} {
+        set benches [read_benches $included]
+    }
+    foreach block [lrange [regsplit {\n\[\[} $text] 1 end] {
+        if {[string match {spec]]*} $block]
+                && [regexp -line {^name\s*=\s*"([^"]+)"} $block -> name]
+                && [regexp -line {^figure\s*=\s*"([^".]+)\.} $block -> bench]} {
+            dict set benches $name $bench
+        }
+    }
+    return $benches
+}
+
+# One line a row and view: the model bench's rows are the model's, a drawn
+# block's own rows are extracted, and the rest take the view given for the run.
+proc rows {config spec view} {
     set limits [read_limits $config]
+    set benches [read_benches $config]
     set values [read_values [file join $spec values.csv]]
     set corners {tt slow_cold fast_hot}
-
-    set table "| row | limit | unit | view | [join $corners { | }] |\n"
-    append table "|---|---|---|---|[string repeat ---| [llength $corners]]\n"
+    set lines {}
     foreach entry $limits {
         lassign $entry row limit stretch unit
         if {$stretch} {
             set limit "$limit (stretch)"
         }
         set shown 0
-        foreach netlist {schematic extracted} {
+        foreach netlist {schematic layout extracted} {
             set cells [lmap corner $corners {cell $values $row $netlist $corner}]
             if {[join $cells ""] eq ""} {
                 continue
             }
-            append table "| $row | $limit | $unit | $netlist | [join $cells { | }] |\n"
+            if {[dict exists $benches $row] && [dict get $benches $row] eq "model"} {
+                set label model
+            } elseif {$netlist eq "schematic"} {
+                set label $view
+            } else {
+                set label extracted
+            }
+            lappend lines [list $row $limit $unit $label {*}$cells]
             set shown 1
         }
         if {!$shown} {
-            append table "| $row | $limit | $unit | none | no value |[string repeat { |} [expr {[llength $corners] - 1}]]\n"
+            lappend lines [list $row $limit $unit none "no value" "" ""]
+        }
+    }
+    return $lines
+}
+
+proc markdown {lines} {
+    set table "| row | limit | unit | view | tt | slow_cold | fast_hot |\n"
+    append table "|---|---|---|---|---|---|---|\n"
+    foreach line $lines {
+        append table "| [join $line { | }] |\n"
+    }
+    return $table
+}
+
+proc restructured {lines} {
+    set table "\n.. list-table::\n   :header-rows: 1\n\n"
+    foreach line [linsert $lines 0 {row limit unit view tt slow_cold fast_hot}] {
+        set first 1
+        foreach field $line {
+            set bullet [expr {$first ? "   * -" : "     -"}]
+            append table [string trimright "$bullet $field"] \n
+            set first 0
+        }
+    }
+    append table "\n"
+    return $table
+}
+
+proc main {format path run sources} {
+    set lines {}
+    foreach {config spec view} $sources {
+        lappend lines {*}[rows $config $spec $view]
+    }
+
+    switch -- $format {
+        markdown {
+            set begin "<!-- RESULTS: written by tools/results.tcl -->"
+            set end "<!-- END OF RESULTS -->"
+            set table [markdown $lines]
+            append table "\nFrom $run.\n\n"
+        }
+        rst {
+            set begin ".. RESULTS: written by tools/results.tcl"
+            set end ".. END OF RESULTS"
+            set table [restructured $lines]
+            append table "From $run.\n\n"
+        }
+        default {
+            fail "no format '$format', only markdown or rst"
         }
     }
 
-    set text [read_file $markdown]
-    set begin "<!-- RESULTS: written by tools/results.tcl -->"
-    set end "<!-- END OF RESULTS -->"
+    set text [read_file $path]
     set first [string first $begin $text]
     set last [string first $end $text]
     if {$first < 0 || $last < $first} {
-        fail "$markdown has no RESULTS markers"
+        fail "$path has no RESULTS markers"
     }
     set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n$table[string range $text $last end]"
-    set channel [open $markdown w]
+    set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
 }
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh results.tcl CONFIG SPEC_FOLDER MARKDOWN"
+if {[llength $argv] < 6 || [llength $argv] % 3 != 0} {
+    puts stderr "usage: tclsh results.tcl markdown|rst FILE RUN CONFIG SPEC_FOLDER VIEW ?CONFIG SPEC_FOLDER VIEW ...?"
     exit 2
 }
-main {*}$argv
+main [lindex $argv 0] [lindex $argv 1] [lindex $argv 2] [lrange $argv 3 end]

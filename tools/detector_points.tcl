@@ -1,0 +1,64 @@
+proc fail {message} {
+    puts stderr "detector points: $message"
+    exit 1
+}
+
+proc read_lines {path} {
+    if {![file readable $path]} {
+        fail "no file $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    return $lines
+}
+
+if {[llength $argv] != 2} {
+    puts stderr "usage: tclsh detector_points.tcl MODEL_RUN_FOLDER TABLE"
+    exit 2
+}
+lassign $argv folder table
+
+# Transistor steps at the two powers that the model bench runs
+set figures [dict create]
+foreach line [read_lines [file join $folder command.log]] {
+    if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+        dict set figures $name $value
+    }
+}
+set parameters [dict create]
+foreach line [read_lines [file join $folder model.params]] {
+    if {[regexp {^\s*(\w+)\s+(\S+)\s*$} $line -> name value]} {
+        dict set parameters $name $value
+    }
+}
+foreach name {detector_step_mv detector_step_low_mv detector_power_low_dbm} {
+    if {![dict exists $figures $name]} {
+        fail "the model bench printed no $name"
+    }
+}
+foreach name {detector_power_dbm detector_step_v detector_exponent} {
+    if {![dict exists $parameters $name]} {
+        fail "the model's parameters hold no $name"
+    }
+}
+set measured [dict create \
+    [dict get $parameters detector_power_dbm] [expr {abs([dict get $figures detector_step_mv])}] \
+    [dict get $figures detector_power_low_dbm] [expr {abs([dict get $figures detector_step_low_mv])}]]
+
+# The model's law over the bit-error sweep and beyond
+set channel [open $table w]
+puts $channel "# Written by tools/detector_points.tcl from $folder"
+puts $channel "power_dbm step_mv model_mv"
+for {set power -70} {$power <= -40} {incr power} {
+    set law [expr {1e3 * abs([dict get $parameters detector_step_v])
+        * pow(10.0, ($power - [dict get $parameters detector_power_dbm]) / 10.0 * [dict get $parameters detector_exponent])}]
+    set step -
+    dict for {at value} $measured {
+        if {abs($at - $power) < 1e-9} {
+            set step [format %.5g $value]
+        }
+    }
+    puts $channel [format "%d %s %.5g" $power $step $law]
+}
+close $channel

@@ -2,7 +2,7 @@
 
 Denvo is a 2.45 GHz on-off-keyed wake-up receiver, built as a hard macro on IHP SG13G2 for the always-on radio of a wearable patch. It runs from 1.08 to 1.32 V over 0 to 70 C and draws a few microwatts. A diode-connected NMOS envelope detector turns the matched RF input into a baseband step of under a millivolt, a capacitively coupled amplifier with pseudo-resistor feedback lifts it by about 34 dB inside a narrow band, and a hysteretic comparator slices it into a CMOS data bit. A replica detector with no RF input drives the amplifier's other input through a matched capacitor, so supply and bias drift of the detectors is common mode. A beta-multiplier reference biases the chain and holds it in reset while it starts.
 
-The detector pair, the amplifier and the comparator are drawn in Magic from the kit's device generators, and the receiver is simulated on their extracted netlists. The bias block is a transistor-level schematic, and the top cell carries estimated loads for the wires between the blocks and for the pseudo-resistor wells. The chain carries a 130 nm design to SG13G2, the receiver of the master's dissertation "Direct-Conversion Receiver Integrated in CMOS Technology for Ultra-Low-Power Applications" (Universidade Federal Rural do Semi-Árido, 2023), section 3.1, "Proposed system".
+The detector pair, the amplifier and the comparator are drawn in Magic from the kit's device generators, and the receiver is simulated on their extracted netlists. The bias block is a transistor-level schematic, and the top cell carries estimated loads for the wires between the blocks and for the pseudo-resistor wells. A real-number SystemVerilog model of the chain (model/) takes its parameters from transistor runs at each corner, estimates the sensitivity from .noise and gives the bit-error curve. The chain carries a 130 nm design to SG13G2, the receiver of the master's dissertation "Direct-Conversion Receiver Integrated in CMOS Technology for Ultra-Low-Power Applications" (Universidade Federal Rural do Semi-Árido, 2023), section 3.1, "Proposed system".
 
 ```
             board                          denvo_rx
@@ -13,16 +13,9 @@ The detector pair, the amplifier and the comparator are drawn in Magic from the 
                                         beta multiplier, start-up, rst timer, vref, three current outputs
 ```
 
-## Ports
+## Datasheet
 
-| port | direction | use | legal levels |
-|---|---|---|---|
-| rf | input | RF after the board's L-C match, DC blocked inside | carrier at 2.45 GHz; decodes from -50 dBm available power up to the largest input in the results; by our estimate the sense node reaches 1.2 V peak near -10 dBm, which is the most it is meant to survive |
-| data | output | CMOS level, high while the carrier is on, held low during start-up | drives about 10 fF |
-| trim0, trim1, trim2 | input | static comparator trim code; 100 is the untrimmed default | tied to vdd or vss, never left open |
-| vdd, vss | supply | supply; ground and substrate | 1.08 to 1.32 V, 0 to 70 C |
-
-The board's series inductor is 34.3 nH with a Q of 15. It resonates the 100 fF of pad and ESD with the drawn pair's 23.1 fF at rf (an .ac of the extracted detector pair at tt).
+The pins with their legal levels, the operating conditions, every row's result per view, the main curves, the model's parameters and the changes from the 130 nm original are in doc/datasheet.rst.
 
 ## Results
 
@@ -85,6 +78,10 @@ The whole sign-off of the receiver, as CI runs it (CI also runs signoff/detector
 
     make signoff
 
+The real-number model's testbench, built in Verilator and in Icarus into build/model/ (the model bench builds its own copies in its run folder):
+
+    make model
+
 Runs outside CI, whose results are recorded in doc/:
 
 | target | what it runs | record |
@@ -92,6 +89,9 @@ Runs outside CI, whose results are recorded in doc/:
 | `make crossings` | each block's shortest bench at ff 70 C 1.08 V, ss with bcs passives and ff with wcs passives | doc/crossings.rst |
 | `make mismatch` | threshold on 200 samples from another seed set | doc/mismatch.rst |
 | `make strong` | the pattern at the largest input decoded, at tt | doc/crossings.rst |
+| `make ber` | the model at tt with noise, 20,000 bits at each power from -60 to -44 dBm, and the curve doc/ber.png | doc/ber.rst |
+| `make fault-model` | the model bench at tt on the project and on a copy with the detector bias slip | doc/ber.rst |
+| `make plots` | band and startup at the three corners, and the curves doc/band.png and doc/startup.png | doc/datasheet.rst |
 | `make guesses` | the operating point at the three corners, rewriting bench/guesses.inc and bench/receiver_guesses.inc | after a change that moves the operating point |
 | `make pictures` | the layout pictures in doc/ | |
 
@@ -99,7 +99,7 @@ Runs outside CI, whose results are recorded in doc/:
 
 The project needs `signoff`, the sign-off command installed on this machine. It runs the benches at every corner and mismatch sample, holds each figure to the specification, checks the drawn blocks (DRC, LVS, extraction) and plants the faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
-It also needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT` (PSP 103 through OSDI), Magic, Netgen and KLayout, Python with the klayout module, tclsh 8.6 with tcltest and tcllib, and make. `.ci/run` installs tclsh, make, ngspice and python3 from Debian's packages where they are missing and the klayout module from PyPI, and stops with a message if `signoff`, the layout tools or the kit are not there.
+It also needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT` (PSP 103 through OSDI), Magic, Netgen and KLayout, Python with the klayout module, Verilator 5 and Icarus Verilog for the model, tclsh 8.6 with tcltest and tcllib, patch and make. `.ci/run` installs tclsh, make, ngspice, python3, verilator, iverilog and patch from Debian's packages where they are missing and the klayout module from PyPI, and stops with a message if `signoff`, the layout tools or the kit are not there. The curves for the datasheet (`make plots`, `make ber`) also need gnuplot, from Debian's gnuplot-nox; CI does not draw them.
 
 ## Layout of the repository
 
@@ -108,11 +108,12 @@ It also needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT` (PSP 103 through
 | ip/ | one SPICE subcircuit a block, and the top cell denvo_rx with its estimated wire and well loads |
 | layout/ | one Magic script a drawn block, and the GDS and picture helpers |
 | bench/ | plain ngspice decks, one a bench, and the includes they share |
-| tools/ | measure.tcl (bit reading, swing, rest levels, band edges, loop gain, start-up, trip level, the operating-point check), trim.tcl (the trim search), guesses.tcl (the operating-point guesses) and results.tcl (the results table) |
+| model/ | the real-number SystemVerilog model, one module a block, the top denvo_rx and its self-checking testbench |
+| tools/ | measure.tcl (bit reading, swing, rest levels, band edges, loop gain, start-up, trip level, the operating-point check), trim.tcl (the trim search), model_bench.tcl (the model bench) with characterise.tcl and characterise_measure.tcl (its transistor runs), sensitivity.tcl (noise integration, SNR and the sensitivity solve), model.tcl (building and running the model), ber.tcl and fault_model.tcl (the runs outside CI), guesses.tcl (the operating-point guesses), results.tcl and parameters.tcl (the generated tables) and plot.tcl (the curves) |
 | tests/ | tcltest suites, their cases and the planted faults |
 | signoff/ | the locked limits, the configurations and the pending list |
 | extra/ | the configuration of the runs outside CI |
-| doc/ | design review, design notes, records of the runs outside CI, layout pictures |
+| doc/ | datasheet, design review, design notes, records of the runs outside CI, curves and layout pictures |
 
 ## Simulation time
 
