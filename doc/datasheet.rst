@@ -72,9 +72,276 @@ The corners are tt (1.2 V, 27 C), slow_cold (ss devices, wcs passives, 1.08 V, 0
 Results
 -------
 
+The table holds every row of the specification and of the project, one line for each view in which it was run. The views are:
+
+* extracted core: the detector pair, the amplifier and the comparator from their extracted netlists (C only, fingers joined), the bias block from its schematic,
+* extracted: a drawn block alone in its own configuration, from its extracted netlist,
+* schematic: every block from its schematic, with the same board,
+* model: the real-number model, with its parameters from extracted-core runs at the same corner.
+
+Sensitivity is an estimate, because ngspice devices are silent in transient. The model bench integrates the .noise output density over the measured band and finds the input power at which the model's noise-free swing reaches 10 dB of SNR. The board's inductor is tuned for the drawn detector pair's input capacitance, so the schematic view runs its RF benches slightly off resonance.
+
 .. RESULTS: written by tools/results.tcl
 
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - unit
+     - view
+     - tt
+     - slow_cold
+     - fast_hot
+   * - power
+     - at most 4.0
+     - uW
+     - extracted core
+     - 3.684
+     -
+     -
+   * - power
+     - at most 4.0
+     - uW
+     - schematic
+     - 3.518
+     -
+     -
+   * - decode_typ
+     - at most 0
+     - bits
+     - extracted core
+     - 0
+     -
+     -
+   * - decode_typ
+     - at most 0
+     - bits
+     - schematic
+     - 0
+     -
+     -
+   * - decode_corners
+     - at most 0
+     - bits
+     - extracted core
+     - 0
+     - 0
+     - 0
+   * - decode_corners
+     - at most 0
+     - bits
+     - schematic
+     - 0
+     - 0
+     - 0
+   * - band_low
+     - at most 1000
+     - Hz
+     - extracted core
+     - 105
+     - 31.65
+     - 600
+   * - band_low
+     - at most 1000
+     - Hz
+     - schematic
+     - 137.8
+     - 39.9
+     - 754.2
+   * - band_high
+     - at least 150
+     - kHz
+     - extracted core
+     - 204.2
+     - 162
+     - 267.5
+   * - band_high
+     - at least 150
+     - kHz
+     - schematic
+     - 223.1
+     - 176.4
+     - 295.9
+   * - phase_margin
+     - at least 60
+     - deg
+     - extracted core
+     - 107.1
+     - 109.9
+     - 102.6
+   * - phase_margin
+     - at least 60
+     - deg
+     - schematic
+     - 112.7
+     - 115.7
+     - 107.3
+   * - startup
+     - at most 100
+     - us
+     - extracted core
+     - 26.63
+     - 33.68
+     - 45.99
+   * - startup
+     - at most 100
+     - us
+     - schematic
+     - 26.59
+     - 33.67
+     - 45.4
+   * - threshold_error
+     - at least -10, at most 10
+     - mV
+     - extracted core
+     - -9.852 to 9.643
+     -
+     -
+   * - threshold_error
+     - at least -10, at most 10
+     - mV
+     - schematic
+     - -8.059 to 6.283
+     -
+     -
+   * - threshold_trimmed
+     - at least -5, at most 5 (stretch)
+     - mV
+     - extracted core
+     - -2.46 to 1.913
+     -
+     -
+   * - threshold_trimmed
+     - at least -5, at most 5 (stretch)
+     - mV
+     - schematic
+     - -2.496 to 2.37
+     -
+     -
+   * - sensitivity
+     - at most -50
+     - dBm
+     - model
+     - -54.9
+     -
+     -
+   * - sensitivity_stretch
+     - at most -55 (stretch)
+     - dBm
+     - model
+     - -54.9
+     -
+     -
+   * - model_agreement
+     - at least -1.5, at most 1.5
+     - dB
+     - model
+     - 0.03941
+     - -0.02132
+     - 0.04326
+   * - powerup_quiet
+     - at most 0
+     - edges
+     - extracted core
+     - 0
+     - 0
+     - 0
+   * - powerup_quiet
+     - at most 0
+     - edges
+     - schematic
+     - 0
+     - 0
+     - 0
+   * - comparator_fall
+     - at most 1.0
+     - us
+     - extracted core
+     - 0.55
+     - 0.584
+     - 0.564
+   * - powerup_settled
+     - at most 5
+     - mV
+     - extracted core
+     - 2.163
+     - 3.43
+     - 1.11
+   * - powerup_settled
+     - at most 5
+     - mV
+     - schematic
+     - 2.147
+     - 1.654
+     - 1.241
+   * - det_resistance
+     - at least 100, at most 150
+     - kohm
+     - extracted
+     - 129.4
+     - 129.2
+     - 126.3
+   * - closed_loop_gain
+     - at least 33, at most 36
+     - dB
+     - extracted
+     - 33.98
+     - 34.12
+     - 33.56
+   * - rising_trip
+     - at least 14, at most 23
+     - mV
+     - extracted
+     - 18.96
+     - 17.27
+     - 18.4
+
+From the views extracted core, extracted and model from `.ci/run` on a clean clone of commit 1e98e1f (README.md), and the view schematic from `signoff sim signoff/denvo.toml rx_typ rx_corners band loop startup threshold trim powerup comparator --schematic` on the same sources outside CI. In that schematic run the comparator bench at fast_hot printed a fall delay of 0.28 us and then stopped in its trim-code sweep on a time step too small at the bias block's bias_n. signoff voids such a run and then records comparator_fall at no corner, so the schematic line is missing. The run logs give 0.26 us at tt and 0.244 us at slow_cold.
+
 .. END OF RESULTS
+
+Reported figures
+----------------
+
+These figures are reported and bound by no row. Each names its run. The chain runs have the drawn blocks extracted and the bias block schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - run
+   * - S11 at 2.45 GHz, tt
+     - -31.6 dB
+     - rx_typ in the CI run named under Results
+   * - area of the drawn detector pair, amplifier and comparator
+     - 9438.5, 9576 and 1194 um^2
+     - the block configurations in the same CI run
+   * - swing at out, -50 dBm at tt and -44 dBm at tt, slow_cold and fast_hot
+     - 35.5, then 139.7, 161.3 and 115.2 mV
+     - rx_typ and rx_corners in the same CI run
+   * - out's rest level against vref before and after the -44 dBm frame
+     - 0.49 and 2.69 mV at tt, -0.13 and 1.78 mV at slow_cold, 0.81 and 1.36 mV at fast_hot
+     - rx_corners in the same CI run
+   * - estimated sensitivity at slow_cold and fast_hot
+     - -55.55 and -53.97 dBm
+     - the model bench in the same CI run
+   * - comparator rising trip for trim codes 000 to 111, tt
+     - 8.75, 11.25, 13.78, 16.35, 18.96, 21.65, 24.41 and 27.26 mV above ref
+     - comparator in the same CI run, the comparator alone on the bias block
+   * - threshold error, 3 sigma of 200 samples on another seed set
+     - -7.47 to 7.17 mV
+     - ``make mismatch``, doc/mismatch.rst
+   * - band, loop, startup and comparator rows at the four crossing corners
+     - met
+     - ``make crossings``, doc/crossings.rst
+   * - largest input decoded at tt
+     - -40 dBm (2 bit errors at -36 dBm)
+     - ``make strong`` and copies of its deck, doc/crossings.rst
+   * - bit-error rate of the model at tt
+     - below 1e-3 from -51 dBm
+     - ``make ber``, doc/ber.rst
 
 The real-number model
 ---------------------
@@ -90,11 +357,97 @@ The model bench (``model`` in signoff/denvo.toml, tools/model_bench.tcl) charact
 
 .. PARAMETERS: written by tools/parameters.tcl
 
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - unit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ``detector_power_dbm``
+     - dBm
+     - -50
+     - -50
+     - -50
+   * - ``detector_step_v``
+     - mV
+     - -0.7082
+     - -0.825
+     - -0.5905
+   * - ``detector_exponent``
+     - 1
+     - 0.9994
+     - 1.001
+     - 0.9987
+   * - ``detector_pole_hz``
+     - kHz
+     - 346.1
+     - 267.8
+     - 466.4
+   * - ``amplifier_gain``
+     - V/V
+     - -51
+     - -51.45
+     - -49.59
+   * - ``amplifier_low_hz``
+     - Hz
+     - 106.4
+     - 31.81
+     - 614.3
+   * - ``amplifier_high_hz``
+     - kHz
+     - 339.9
+     - 274.3
+     - 432.3
+   * - ``amplifier_rest_v``
+     - mV
+     - 0.5255
+     - -0.01721
+     - 0.812
+   * - ``amplifier_top_v``
+     - mV
+     - 697.3
+     - 586.5
+     - 778.4
+   * - ``amplifier_bottom_v``
+     - mV
+     - -325.9
+     - -346.2
+     - -301.3
+   * - ``comparator_rise_v``
+     - mV
+     - 19.05
+     - 18.66
+     - 18.74
+   * - ``comparator_fall_v``
+     - mV
+     - 11.86
+     - 10.72
+     - 11.59
+   * - ``comparator_rise_delay_s``
+     - us
+     - 0.9086
+     - 1.045
+     - 1.104
+   * - ``comparator_fall_delay_s``
+     - us
+     - 1.322
+     - 1.739
+     - 0.7678
+   * - ``noise_density_v_rthz``
+     - nV/rtHz
+     - 175.3
+     - 193.9
+     - 158.2
+
+From the model bench in the CI run named under Results.
+
 .. END OF PARAMETERS
 
 The same bench runs the model in Verilator and in Icarus, checks that both give the same amplitude and bits, and prints two figures:
 
-* ``swing_error_db``, the model's output amplitude for the -50 dBm pattern against the transistors', with the model's noise off. Both sides take the mean of out over the middle half of the first 1 bit less its mean over the idle bit. The transistor side is the receiver with extracted core blocks, sent one idle bit, one 1 bit and one idle bit, about 10 minutes of CPU at tt.
+* ``swing_error_db``, the model's output amplitude for the -50 dBm pattern against the transistors', with the model's noise off. Both sides take the mean of out over the middle half of the first 1 bit less its mean over the idle bit. The transistor side is the receiver with extracted core blocks, sent one idle bit, one 1 bit and one idle bit, 10 to 13 minutes of CPU at tt (README.md gives the runs).
 * ``sensitivity_dbm``, an estimate, since ngspice devices are silent in transient. The output noise of the .noise run is integrated over the measured -3 dB band. The SNR at each input power is the model's noise-free amplitude squared over that variance, and the sensitivity is the power at which the SNR reaches 10 dB.
 
 For bit-error runs the testbench adds white Gaussian noise at the detector's noise input, sized so that the model's output carries the same variance over the measured band. The noise comes from the testbench's own seeded generator, so that both simulators draw the same samples.
@@ -110,7 +463,7 @@ Each curve is drawn from simulation by the command given under it.
 
 .. figure:: detector.png
 
-   Detector step against available power at tt: the transistor runs of the model bench and the model's law through them (``make plots``).
+   Detector step against available power at tt, loaded by the amplifier: the model bench's two transistor runs and the model's power law, fitted through them, over the bit-error sweep and beyond (``make plots``, extracted core).
 
 .. figure:: ber.png
 
@@ -122,15 +475,15 @@ Each curve is drawn from simulation by the command given under it.
 
 .. figure:: layout_detector_pair.png
 
-   The detector pair, 9438.5 um^2 (``make pictures``).
+   The detector pair, its two detectors mirrored about the bias mirror (``make pictures``).
 
 .. figure:: layout_amplifier.png
 
-   The amplifier with its common-centroid input quad, 9576 um^2 (``make pictures``).
+   The amplifier with its common-centroid input quad and matched C1 and C2 arrays (``make pictures``).
 
 .. figure:: layout_comparator.png
 
-   The comparator, 1194 um^2 (``make pictures``).
+   The comparator with its three trim slices (``make pictures``).
 
 Changes from the 130 nm original
 --------------------------------
@@ -152,5 +505,5 @@ The replica detector
 The on-chip comparator with trim
    The original had no comparator on chip. Denvo's comparator slices the amplifier output against vref with a built-in imbalance for the trip and cross-coupled loads for hysteresis. Three binary-weighted slices on static pins trim its threshold, whose error before trim is dominated by the OTA's and the comparator's own mismatch.
 
-In-band detection and the data rate
-   The original's band of about 2 kHz suited a slow data rate, and its estimated sensitivity was -64.7 dBm with a 1.8 uW amplifier (section 4.3, "Noise figure and sensitivity"). At 125 kb/s the band is about a hundred times wider, and the noise it lets in costs the difference in sensitivity.
+The data rate and the band
+   The original's band of about 2 kHz suited a slow data rate, and its estimated sensitivity was -64.7 dBm with a 1.8 uW amplifier (section 4.3, "Noise figure and sensitivity"). At 125 kb/s the band is about a hundred times wider. Behind a square-law detector that much more noise power costs about 10 dB of sensitivity, and the model bench estimates -54.9 dBm here.

@@ -142,6 +142,9 @@ The drawn detector pair detuned the match
    The extracted pair presents 23.1 fF at rf against 13.8 fF on the schematic, mostly the coupling MIM's bottom plate and the rf route, so the 37.1 nH inductor put the resonance 4 % off the carrier. ``detector`` at tt gave a step of 0.51 mV at -50 dBm. The board's inductor is now 34.3 nH for 123.1 fF, which gives 0.69 mV. The rest of the loss against the schematic's 0.79 mV is the sense node's 12.7 fF of wiring, which the schematic had put at 3 fF.
 
 
+The schematic comparator bench stalled at fast_hot
+   The schematic view for the datasheet (``signoff sim --schematic`` of every transistor bench, outside CI) stopped ``comparator`` at fast_hot on a time step too small at the bias block's ``bias_n``, 2.6 ms into its run at code 001 of the trim-code sweep, after the fall delay had been measured and the other seven codes ran through. It is the stall of the trim search above, at a corner where the drawn comparator runs through in CI. Not fixed; the datasheet names the missing schematic line.
+
 Model
 -----
 

@@ -94,7 +94,8 @@ if {$swing <= 0 || $transistor_swing <= 0} {
 }
 
 # SENSITIVITY
-# Noise-free model amplitudes over the sweep, against the band's noise variance
+# An estimate, since ngspice devices are silent in transient: noise-free model
+# amplitudes over the sweep against the band's noise variance from .noise.
 set powers {}
 set amplitudes {}
 for {set power -70} {$power <= -40} {incr power} {

@@ -109,6 +109,7 @@ proc read_benches {config} {
 
 # One line a row and view: the model bench's rows are the model's, a drawn
 # block's own rows are extracted, and the rest take the view given for the run.
+# A row with no value in this run is returned as its name alone.
 proc rows {config spec view} {
     set limits [read_limits $config]
     set benches [read_benches $config]
@@ -137,10 +138,40 @@ proc rows {config spec view} {
             set shown 1
         }
         if {!$shown} {
-            lappend lines [list $row $limit $unit none "no value" "" ""]
+            lappend lines [list $row $limit $unit]
         }
     }
     return $lines
+}
+
+# The lines of every run, grouped by row in the order first met. A row that no
+# run gave a value shows so.
+proc merge {sources} {
+    set order {}
+    set grouped [dict create]
+    foreach {config spec view} $sources {
+        foreach line [rows $config $spec $view] {
+            set row [lindex $line 0]
+            if {$row ni $order} {
+                lappend order $row
+                dict set grouped $row {}
+            }
+            dict lappend grouped $row $line
+        }
+    }
+    set merged {}
+    foreach row $order {
+        set found [lmap line [dict get $grouped $row] {
+            if {[llength $line] == 3} continue
+            set line
+        }]
+        if {[llength $found]} {
+            lappend merged {*}$found
+        } else {
+            lappend merged [list {*}[lindex [dict get $grouped $row] 0] none "no value" "" ""]
+        }
+    }
+    return $merged
 }
 
 proc markdown {lines} {
@@ -167,10 +198,7 @@ proc restructured {lines} {
 }
 
 proc main {format path run sources} {
-    set lines {}
-    foreach {config spec view} $sources {
-        lappend lines {*}[rows $config $spec $view]
-    }
+    set lines [merge $sources]
 
     switch -- $format {
         markdown {

@@ -19,42 +19,34 @@ The pins with their legal levels, the operating conditions, every row's result p
 
 ## Results
 
-The table below is written by `tools/results.tcl` from the spec/values.csv of the CI run named under it, one line a row and view. In every run the detector pair, the amplifier and the comparator are simulated from their extracted netlists (C only, fingers joined) and the bias block from its schematic. signoff's values.csv calls such a mixed run "schematic", and the table keeps its word. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives).
+The table below is written by `tools/results.tcl` from the spec/values.csv of the CI run named under it, one line a row and view. The view "extracted core" is a run with the detector pair, the amplifier and the comparator simulated from their extracted netlists (C only, fingers joined) and the bias block from its schematic, which signoff's values.csv calls "schematic". The view "model" is the real-number model, with its parameters taken from such runs at the same corner. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives).
+
+Sensitivity is an estimate. ngspice devices are silent in transient, so the model bench integrates the .noise output density over the measured band and finds the input power at which the model's noise-free swing reaches 10 dB of SNR. The stretch row's -55 dBm is missed by 0.1 dB and stands in signoff/pending.
 
 <!-- RESULTS: written by tools/results.tcl -->
 | row | limit | unit | view | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| power | at most 4.0 | uW | schematic | 3.684 |  |  |
-| decode_typ | at most 0 | bits | schematic | 0 |  |  |
-| decode_corners | at most 0 | bits | schematic | 0 | 0 | 0 |
-| band_low | at most 1000 | Hz | schematic | 105 | 31.65 | 600 |
-| band_high | at least 150 | kHz | schematic | 204.2 | 162 | 267.5 |
-| phase_margin | at least 60 | deg | schematic | 107.1 | 109.9 | 102.6 |
-| startup | at most 100 | us | schematic | 26.63 | 33.68 | 45.99 |
-| threshold_error | at least -10, at most 10 | mV | schematic | -9.852 to 9.643 |  |  |
-| threshold_trimmed | at least -5, at most 5 (stretch) | mV | schematic | -2.46 to 1.913 |  |  |
-| sensitivity | at most -50 | dBm | none | no value | | |
-| sensitivity_stretch | at most -55 (stretch) | dBm | none | no value | | |
-| model_agreement | at least -1.5, at most 1.5 | dB | none | no value | | |
-| powerup_quiet | at most 0 | edges | schematic | 0 | 0 | 0 |
-| comparator_fall | at most 1.0 | us | schematic | 0.55 | 0.584 | 0.564 |
-| powerup_settled | at most 5 | mV | schematic | 2.163 | 3.43 | 1.11 |
+| power | at most 4.0 | uW | extracted core | 3.684 |  |  |
+| decode_typ | at most 0 | bits | extracted core | 0 |  |  |
+| decode_corners | at most 0 | bits | extracted core | 0 | 0 | 0 |
+| band_low | at most 1000 | Hz | extracted core | 105 | 31.65 | 600 |
+| band_high | at least 150 | kHz | extracted core | 204.2 | 162 | 267.5 |
+| phase_margin | at least 60 | deg | extracted core | 107.1 | 109.9 | 102.6 |
+| startup | at most 100 | us | extracted core | 26.63 | 33.68 | 45.99 |
+| threshold_error | at least -10, at most 10 | mV | extracted core | -9.852 to 9.643 |  |  |
+| threshold_trimmed | at least -5, at most 5 (stretch) | mV | extracted core | -2.46 to 1.913 |  |  |
+| sensitivity | at most -50 | dBm | model | -54.9 |  |  |
+| sensitivity_stretch | at most -55 (stretch) | dBm | model | -54.9 |  |  |
+| model_agreement | at least -1.5, at most 1.5 | dB | model | 0.03941 | -0.02132 | 0.04326 |
+| powerup_quiet | at most 0 | edges | extracted core | 0 | 0 | 0 |
+| comparator_fall | at most 1.0 | us | extracted core | 0.55 | 0.584 | 0.564 |
+| powerup_settled | at most 5 | mV | extracted core | 2.163 | 3.43 | 1.11 |
+
+From `.ci/run` on a clean clone of commit 1e98e1f, beside ../shared and with an empty HOME, which exited 0 in 2222 s with all four configurations at SIGNOFF PASS.
+
 <!-- END OF RESULTS -->
 
-The table is from `.ci/run` on a clean clone of commit e034594, beside ../shared and with an empty HOME, which exited 0 with signoff/denvo.toml at SIGNOFF OPEN (only the model's rows and parts pending) and the three block configurations at SIGNOFF PASS. This commit changes only the documents.
-
-Other figures, each from the run that it names, all with the three core blocks extracted and the bias block schematic:
-
-| figure | value | run |
-|---|---|---|
-| S11 at 2.45 GHz, tt | -31.6 dB | rx_typ in the CI run above |
-| out's rest level against vref before and after the -44 dBm frame | 0.49 and 2.69 mV at tt, -0.13 and 1.78 mV at slow_cold, 0.81 and 1.36 mV at fast_hot | rx_corners in the CI run above |
-| threshold error, 3 sigma of 200 samples on another seed set | -7.47 to 7.17 mV | `make mismatch`, doc/mismatch.rst |
-| band, loop, startup and comparator rows at the four crossing corners | met | `make crossings`, doc/crossings.rst |
-| largest input decoded at tt | -40 dBm (2 bit errors at -36 dBm) | `make strong` and copies of its deck, doc/crossings.rst |
-| area of the drawn detector pair, amplifier and comparator | 9438.5, 9576 and 1194 um^2 | the CI run's block configurations |
-
-The threshold row's 30 samples met it with little room in that CI run. doc/mismatch.rst gives the 200-sample figure and why the two differ.
+The commit after 1e98e1f changes only the documents, the curves, the table generator tools/results.tcl, one comment in tools/model_bench.tcl and the reason of the pending row. S11, the areas, the bit-error curve, the results of the runs outside CI and the schematic view of each row are in doc/datasheet.rst.
 
 ## Running it
 
@@ -117,16 +109,17 @@ It also needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT` (PSP 103 through
 
 ## Simulation time
 
-The times below are wall-clock times of each run folder in the CI run named under Results, on this 8-core machine with nothing else running. Every ngspice run is single-threaded.
+The times below are wall-clock times of each run folder in the CI run named under Results, on this 8-core machine, where nothing else ran but a one-minute `make plots` at its start. All eight cores were busy for most of the run. Every ngspice run is single-threaded.
 
 | bench | runs | longest run |
 |---|---|---|
-| rx_typ, rx_corners | 4 | 33.5 min (about 1.9 thousand s of transient analysis for 1.62 million points, 1.2 ms a point) |
-| powerup | 3 | 6.7 min |
-| comparator | 3 | 3.9 min |
-| trim | 30 | 53 s |
-| startup | 3 | 25 s |
-| threshold | 30 | 9 s |
+| rx_typ, rx_corners | 4 | 36.1 min |
+| model | 3 | 21.1 min, of which the transistor reference (idle bit, one 1 bit, idle bit at -50 dBm) took 13.2 min and 786 s of CPU at tt, the -56 dBm conversion run 7.1 min and the leaves 0.5 min |
+| powerup | 3 | 8.3 min |
+| comparator | 3 | 4.1 min |
+| trim | 30 | 48 s |
+| startup | 3 | 34 s |
+| threshold | 30 | 12 s |
 | band, loop | 6 | 2 s |
 
-The whole of `.ci/run` took 2041 s. Each bench's time-out in signoff/denvo.toml is at least twice its longest run here.
+The whole of `.ci/run` took 2222 s. Each bench's time-out in signoff/denvo.toml is at least twice its longest run here. On a quiet machine the transistor reference took 610 s of CPU at tt, in the first run of the characterisation at tt outside CI.
