@@ -6,7 +6,7 @@ Bit-error rate
 
 The bit-error curve is a run of the real-number model at tt with noise. Each frame is one idle bit, the pattern 101100 and one idle bit at 125 kb/s, started from rest as the transistor benches start from their operating point, and read as the receiver benches read it. White Gaussian noise enters at the detector's noise input, sized so that the model's output carries the variance that .noise gives over the measured band. Each power has its own seed, so that one point can be run again alone.
 
-The run below is ``make ber MODEL_RUN=build/model_tt`` (2500 frames, 20,000 bits a power, Verilator), on the parameters of ``signoff sim signoff/denvo.toml model --corner tt --samples 0 --out build/model_tt``. Both were made on the work tree just before commit 1e98e1f, whose model and testbench they match; the model bench's measurement code changed afterwards only in the detector pole's reference level, which leaves this run's pole as it was. Its parameters equal those of the CI run of 1e98e1f at tt, line for line. The transistor runs have the drawn blocks extracted and the bias block schematic. That model bench run gave a noise density of 175.3 nV/rtHz at the detector's input, 3.66 mV rms at out over the band, and an estimated sensitivity of -54.90 dBm.
+The run below is ``make ber MODEL_RUN=build/model_tt`` (2500 frames, 20,000 bits a power, Verilator), on the parameters of ``signoff sim signoff/denvo.toml model --corner tt --samples 0 --out build/model_tt``. Both were made on the work tree just before commit 1e98e1f, whose model and testbench they match; the model bench's measurement code changed afterwards only in the detector pole's reference level, which leaves this run's pole as it was. Its parameters equal those of the CI run of 1e98e1f at tt, line for line. The transistor runs have the drawn blocks extracted and the bias block schematic. The table is copied from build/ber/ber.txt, which tools/ber.tcl writes. That model bench run gave a noise density of 175.3 nV/rtHz at the detector's input, 3.66 mV rms at out over the band, and an estimated sensitivity of -54.90 dBm.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +95,7 @@ The model fault
 
 The second circuit fault, tests/faults/detector_bias_narrow.patch, draws the bias block's output copy for the detector pair 0.2 um wide instead of 2 um, so both detectors run near a tenth of their current. In signoff/denvo.toml it is aimed at band_high, which it breaks without an RF run (67.7 kHz at tt against at least 150 kHz). We do not aim it at the model's rows, since the model's parameters and the transistor reference both come from the patched netlist and the sensitivity estimate has about 5 dB of margin.
 
-``make fault-model`` runs the model bench at tt on the project and on a patched copy, side by side. The table below is from its run on the sources of commit 1e98e1f, before that commit was made.
+``make fault-model`` runs the model bench at tt on the project and on a patched copy, side by side. The table below is copied from what it printed in its run on the sources of commit 1e98e1f, before that commit was made.
 
 .. list-table::
    :header-rows: 1

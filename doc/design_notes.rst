@@ -154,6 +154,9 @@ The reset held a noise sample for the whole frame
 A single detector pole widens the model's band
    The detector pair's output, loaded by the amplifier, is not one pole. Its divider against the amplifier's input dips to 0.67 near 560 kHz and climbs back to 0.97 near 2.4 MHz, so the model's first-order pole at the first -3 dB crossing puts the cascade's upper edge about 8 % above the measured band (220.8 against 204.2 kHz at tt, model bench). The model keeps the single pole. Its noise is sized to the variance that .noise gives over the measured band, and its agreement is read in the middle of a bit, where the upper edge has settled.
 
+The detector pole read the wrong crossing under the fault
+   The first ``make fault-model`` run gave a detector pole of 6.2 MHz with the detector bias slip, against 346 kHz without it, while ``band`` fell to 68 kHz. The pole was read 3 dB below the divider's peak, and with the slow detector that peak sits near 2.4 MHz, above the divider's level at low frequency. The pole is now read 3 dB below the level at the sweep's lowest frequency, which gives 65 kHz with the slip and still 346 kHz without it (the same run's data read again), and a test holds a later peak from moving it.
+
 ngspice's rusage reports wall-clock time
    The ngspice here is built with OpenMP, and its ``rusage`` gives wall-clock seconds and no ``cputime``. The model bench takes the transistor reference's CPU time from the shell's ``times`` after the run instead.
 

@@ -1,19 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] characterise_measure.tcl]
 
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        measure::fail "$name is not set; run this through signoff"
-    }
-    return $::env($name)
-}
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -22,25 +8,14 @@ proc write_file {path text} {
 
 # DECKS
 
-# A bench deck's netlist and control block around the corner's header and cells.
-# The deck runs in the run folder, so its includes are taken from bench/.
+# A bench deck around the corner's header and cells, in the run folder
 proc deck {name} {
-    set source [read_file [file join $::root bench $name.sp]]
-    if {![regexp {(?s)^[^\n]*\n(.*?)\n\.control\n(.*?)\n\.endc} $source -> netlist control]} {
-        measure::fail "bench/$name.sp has no .control block"
-    }
-    set lines {}
-    foreach line [split $netlist \n] {
-        if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> file] && [file pathtype $file] ne "absolute"} {
-            set line ".include [file join $::root bench $file]"
-        }
-        lappend lines $line
-    }
+    lassign [measure::split_deck [file join $::root bench $name.sp]] netlist control
     set text "* $name\n"
-    append text ".include [environment SIGNOFF_HEADER]\n"
-    append text ".include [environment SIGNOFF_NETLIST]\n"
-    append text [join $lines \n]\n
-    append text ".param vdd=[environment SIGNOFF_VDD]\n"
+    append text ".include [measure::environment SIGNOFF_HEADER]\n"
+    append text ".include [measure::environment SIGNOFF_NETLIST]\n"
+    append text $netlist\n
+    append text ".param vdd=[measure::environment SIGNOFF_VDD]\n"
     append text ".control\n$control\n.endc\n.end\n"
     write_file [file join $::folder $name.sp] $text
 }
@@ -66,9 +41,9 @@ proc show {name value} {
 
 # RUNS
 set root [file dirname [file dirname [file normalize [info script]]]]
-set folder [environment SIGNOFF_DIR]
-set celsius [environment SIGNOFF_TEMP]
-set corner [environment SIGNOFF_CORNER]
+set folder [measure::environment SIGNOFF_DIR]
+set celsius [measure::environment SIGNOFF_TEMP]
+set corner [measure::environment SIGNOFF_CORNER]
 cd $folder
 
 if {[catch {
@@ -79,7 +54,7 @@ if {[catch {
     deck model_reference
     set reference_seconds [simulate model_reference]
     set reference [characterise::reference $folder]
-    set cpu [characterise::child_seconds [read_file model_reference.times]]
+    set cpu [characterise::child_seconds [measure::read_file model_reference.times]]
 
     deck model_conversion
     set conversion_seconds [simulate model_conversion]
@@ -94,7 +69,7 @@ if {[catch {
     dict set figures transistor_swing_v [dict get $reference swing_v]
     characterise::check_plausible $figures
     characterise::write_params [file join $folder params.txt] $figures [list \
-        "Denvo model parameters at $corner, [environment SIGNOFF_VDD] V and $celsius C, from tools/characterise.tcl" \
+        "Denvo model parameters at $corner, [measure::environment SIGNOFF_VDD] V and $celsius C, from tools/characterise.tcl" \
         "noise_density_v_rthz is added from noise.dat"]
 } message]} {
     puts stderr $message

@@ -3,15 +3,7 @@ proc fail {message} {
     exit 1
 }
 
-proc read_lines {path} {
-    if {![file readable $path]} {
-        fail "no file $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-    return $lines
-}
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh detector_points.tcl MODEL_RUN_FOLDER TABLE"
@@ -20,17 +12,11 @@ if {[llength $argv] != 2} {
 lassign $argv folder table
 
 # Transistor steps at the two powers that the model bench runs
-set figures [dict create]
-foreach line [read_lines [file join $folder command.log]] {
-    if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-        dict set figures $name $value
-    }
-}
-set parameters [dict create]
-foreach line [read_lines [file join $folder model.params]] {
-    if {[regexp {^\s*(\w+)\s+(\S+)\s*$} $line -> name value]} {
-        dict set parameters $name $value
-    }
+if {[catch {
+    set figures [measure::printed [measure::read_file [file join $folder command.log]]]
+    set parameters [measure::read_parameters [file join $folder model.params]]
+} message]} {
+    fail $message
 }
 foreach name {detector_step_mv detector_step_low_mv detector_power_low_dbm} {
     if {![dict exists $figures $name]} {

@@ -1,4 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools measure.tcl]
 
 proc fail {message} {
     puts stderr "fault-model: $message"
@@ -62,14 +63,7 @@ foreach name {before after} {
     if {![file readable $path]} {
         fail "the $name run left no [file tail $path], see [file join $folder $name.log]"
     }
-    set channel [open $path r]
-    set figures [dict create]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
-            dict set figures $key $value
-        }
-    }
-    close $channel
+    set figures [measure::printed [measure::read_file $path]]
     if {![dict exists $figures sensitivity_dbm]} {
         fail "the $name run printed no sensitivity_dbm, see $path"
     }

@@ -8,6 +8,86 @@ proc measure::fail {message} {
     return -code error -errorcode {MEASURE} "measure: $message"
 }
 
+proc measure::read_file {path} {
+    if {![file readable $path]} {
+        fail "no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Puts text between a file's begin and end marker lines, in place of what was there
+proc measure::write_between {path begin end text} {
+    set document [read_file $path]
+    set first [string first $begin $document]
+    set last [string first $end $document]
+    if {$first < 0 || $last < $first} {
+        fail "$path has no markers '$begin' and '$end'"
+    }
+    set document "[string range $document 0 [expr {$first + [string length $begin] - 1}]]\n$text[string range $document $last end]"
+    set channel [open $path w]
+    puts -nonewline $channel $document
+    close $channel
+}
+
+# The figures that a bench or a model run printed as "name = number" lines
+proc measure::printed {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# A parameter file of the model: "name value" a line, with # comments
+proc measure::read_parameters {path} {
+    set parameters [dict create]
+    set number 0
+    foreach line [split [read_file $path] \n] {
+        incr number
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        if {![regexp {^\s*(\w+)\s+(\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
+            fail "$path line $number: '$line' is not a name and a number"
+        }
+        dict set parameters $name $value
+    }
+    return $parameters
+}
+
+# COMMAND BENCHES
+
+proc measure::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set; run this through signoff"
+    }
+    return $::env($name)
+}
+
+# A bench deck's netlist and control block, for a command bench that writes its
+# own deck around the corner's header and cells. That deck runs in the run
+# folder, so relative includes are taken from the bench's own folder.
+proc measure::split_deck {path} {
+    set source [read_file $path]
+    if {![regexp {(?s)^[^\n]*\n(.*?)\n\.control\n(.*?)\n\.endc} $source -> netlist control]} {
+        fail "[file tail $path] has no .control block"
+    }
+    set folder [file dirname [file normalize $path]]
+    set lines {}
+    foreach line [split $netlist \n] {
+        if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> name] && [file pathtype $name] ne "absolute"} {
+            set line ".include [file join $folder $name]"
+        }
+        lappend lines $line
+    }
+    return [list [join $lines \n] $control]
+}
+
 # Reads a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames set.
 # A complex vector appears as two columns of one name, real part first, and is
 # returned as name.re and name.im.
@@ -96,12 +176,7 @@ proc measure::spice_number {text} {
 # The .param values of a deck. The last definition wins, as in ngspice; a value
 # that is an expression is kept as text and refused only if it is asked for.
 proc measure::read_params {path} {
-    if {![file readable $path]} {
-        fail "no deck $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_file $path]
     set params [dict create]
     foreach line [split $text \n] {
         if {![regexp -nocase {^\s*\.param\s+(.*)$} $line -> rest]} {

@@ -7,20 +7,11 @@ proc fail {message} {
     exit 1
 }
 
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set; run this through signoff"
-    }
-    return $::env($name)
-}
-
+# A missing or unreadable input ends the bench
 proc read_file {path} {
-    if {![file readable $path]} {
-        fail "no file $path"
+    if {[catch {measure::read_file $path} text]} {
+        fail $text
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     return $text
 }
 
@@ -31,7 +22,9 @@ proc figure {figures name} {
     return [dict get $figures $name]
 }
 
-set folder [environment SIGNOFF_DIR]
+if {[catch {measure::environment SIGNOFF_DIR} folder]} {
+    fail $folder
+}
 
 # CHARACTERISATION
 # The transistor runs write params.txt and noise.dat here and print their figures.
@@ -39,21 +32,13 @@ if {[catch {exec [info nameofexecutable] [file join $tools characterise.tcl] 2>@
     fail "the characterisation failed: $output"
 }
 puts $output
-set characterised [dict create]
-foreach line [split $output \n] {
-    if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-        dict set characterised $name $value
-    }
-}
+set characterised [measure::printed $output]
 set band_low [figure $characterised band_low_hz]
 set band_high [expr {1e3 * [figure $characterised band_high_khz]}]
 set transistor_swing [expr {1e-3 * [figure $characterised transistor_swing_mv]}]
 
-set parameters [dict create]
-foreach line [split [read_file [file join $folder params.txt]] \n] {
-    if {[regexp {^\s*(\w+)\s+(\S+)\s*$} $line -> name value]} {
-        dict set parameters $name $value
-    }
+if {[catch {measure::read_parameters [file join $folder params.txt]} parameters]} {
+    fail $parameters
 }
 
 # NOISE

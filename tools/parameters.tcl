@@ -3,15 +3,7 @@ proc fail {message} {
     exit 1
 }
 
-proc read_file {path} {
-    if {![file readable $path]} {
-        fail "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 # Scale and unit a parameter is shown in, by the ending of its name
 proc shown {name value} {
@@ -42,15 +34,10 @@ set corners {tt slow_cold fast_hot}
 # The model's parameter file of each corner's run
 set names {}
 foreach corner $corners {
-    set values [dict create]
-    foreach line [split [read_file [file join $spec $corner model.params]] \n] {
-        if {[regexp {^\s*#} $line] || [string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^\s*(\w+)\s+(\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
-            fail "$corner: unreadable line '$line'"
-        }
-        dict set values $name $value
+    if {[catch {measure::read_parameters [file join $spec $corner model.params]} values]} {
+        fail "$corner: $values"
+    }
+    foreach name [dict keys $values] {
         if {$name ni $names} {
             lappend names $name
         }
@@ -78,15 +65,7 @@ foreach name $names {
 }
 append text "\nFrom $run.\n\n"
 
-set document [read_file $path]
-set begin ".. PARAMETERS: written by tools/parameters.tcl"
-set end ".. END OF PARAMETERS"
-set first [string first $begin $document]
-set last [string first $end $document]
-if {$first < 0 || $last < $first} {
-    fail "$path has no PARAMETERS markers"
+if {[catch {measure::write_between $path ".. PARAMETERS: written by tools/parameters.tcl" \
+        ".. END OF PARAMETERS" $text} message]} {
+    fail $message
 }
-set document "[string range $document 0 [expr {$first + [string length $begin] - 1}]]\n$text[string range $document $last end]"
-set channel [open $path w]
-puts -nonewline $channel $document
-close $channel

@@ -10,16 +10,6 @@ proc plot::fail {message} {
     return -code error -errorcode {PLOT} "plot: $message"
 }
 
-proc plot::read_file {path} {
-    if {![file readable $path]} {
-        fail "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # LIMITS AND CORNERS
 
 # The [[KIND]] tables of a TOML file as dicts of their key = value lines,
@@ -27,7 +17,7 @@ proc plot::read_file {path} {
 proc plot::tables {path kind} {
     set found {}
     set inside 0
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [measure::read_file $path] \n] {
         set line [string trim $line]
         if {[string match {\[*} $line]} {
             if {$inside} {
@@ -95,7 +85,7 @@ proc plot::read_points {path} {
     }
     set rows {}
     set number 0
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [measure::read_file $path] \n] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {

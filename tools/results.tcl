@@ -3,26 +3,17 @@
 # of the configuration and the files it includes.
 
 package require csv
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 proc fail {message} {
     puts stderr "results: $message"
     exit 1
 }
 
-proc read_file {path} {
-    if {![file readable $path]} {
-        fail "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # LIMITS
 # Each [[spec]] block's name, min, max and stretch flag, in the order written.
 proc read_limits {config} {
-    set text [read_file $config]
+    set text [measure::read_file $config]
     set rows {}
     if {[regexp -line {^include\s*=\s*"([^"]+)"} $text -> included]} {
         set rows [read_limits $included]
@@ -63,7 +54,7 @@ proc regsplit {pattern text} {
 
 # VALUES
 proc read_values {path} {
-    set lines [split [string trim [read_file $path]] \n]
+    set lines [split [string trim [measure::read_file $path]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         fail "$path does not start with signoff's header row"
     }
@@ -92,7 +83,7 @@ proc cell {values row netlist corner} {
 
 # The bench that a row's figure comes from
 proc read_benches {config} {
-    set text [read_file $config]
+    set text [measure::read_file $config]
     set benches {}
     if {[regexp -line {^include\s*=\s*"([^"]+)"} $text -> included]} {
         set benches [read_benches $included]
@@ -218,20 +209,13 @@ proc main {format path run sources} {
         }
     }
 
-    set text [read_file $path]
-    set first [string first $begin $text]
-    set last [string first $end $text]
-    if {$first < 0 || $last < $first} {
-        fail "$path has no RESULTS markers"
-    }
-    set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n$table[string range $text $last end]"
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    measure::write_between $path $begin $end $table
 }
 
 if {[llength $argv] < 6 || [llength $argv] % 3 != 0} {
     puts stderr "usage: tclsh results.tcl markdown|rst FILE RUN CONFIG SPEC_FOLDER VIEW ?CONFIG SPEC_FOLDER VIEW ...?"
     exit 2
 }
-main [lindex $argv 0] [lindex $argv 1] [lindex $argv 2] [lrange $argv 3 end]
+if {[catch {main [lindex $argv 0] [lindex $argv 1] [lindex $argv 2] [lrange $argv 3 end]} message]} {
+    fail $message
+}

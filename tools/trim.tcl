@@ -3,46 +3,19 @@
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        measure::fail "$name is not set; run this through signoff"
-    }
-    return $::env($name)
-}
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # DECK
 set root [file dirname [file dirname [file normalize [info script]]]]
-set folder [environment SIGNOFF_DIR]
-set source [read_file [file join $root bench threshold.sp]]
-if {![regexp {(?s)^[^\n]*\n(.*?)\n\.control\n(.*?)\n\.endc} $source -> netlist control]} {
-    measure::fail "bench/threshold.sp has no .control block"
-}
+set folder [measure::environment SIGNOFF_DIR]
+lassign [measure::split_deck [file join $root bench threshold.sp]] netlist control
 if {![regexp {wrdata threshold\.dat} $control]} {
     measure::fail "the control block of bench/threshold.sp writes no threshold.dat"
 }
 
-# The deck runs in its own folder, so its includes are taken from bench/
-set lines {}
-foreach line [split $netlist \n] {
-    if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> name] && [file pathtype $name] ne "absolute"} {
-        set line ".include [file join $root bench $name]"
-    }
-    lappend lines $line
-}
-set netlist [join $lines \n]
-
 set deck "* trim search\n"
-append deck ".include [environment SIGNOFF_HEADER]\n"
-append deck ".include [environment SIGNOFF_NETLIST]\n"
+append deck ".include [measure::environment SIGNOFF_HEADER]\n"
+append deck ".include [measure::environment SIGNOFF_NETLIST]\n"
 append deck $netlist\n
-append deck ".param vdd=[environment SIGNOFF_VDD]\n"
+append deck ".param vdd=[measure::environment SIGNOFF_VDD]\n"
 append deck ".control\n"
 for {set code 0} {$code < 8} {incr code} {
     foreach bit {0 1 2} {
@@ -65,7 +38,7 @@ cd $folder
 if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
     measure::fail "ngspice failed on the trim deck: $message; see $log"
 }
-set text [read_file $log]
+set text [measure::read_file $log]
 if {[regexp -line {^(Error|.*[Tt]imestep too small|.*Transient op started).*$} $text line]} {
     measure::fail "ngspice: $line; see $log"
 }
