@@ -297,7 +297,7 @@ Sensitivity is an estimate, because ngspice devices are silent in transient. The
      - 17.27
      - 18.4
 
-From the views extracted core, extracted and model from `.ci/run` on a clean clone of commit 1e98e1f (README.md), and the view schematic from `signoff sim signoff/denvo.toml rx_typ rx_corners band loop startup threshold trim powerup comparator --schematic` on the same sources outside CI. In that schematic run the comparator bench at fast_hot printed a fall delay of 0.28 us and then stopped in its trim-code sweep on a time step too small at the bias block's bias_n. signoff voids such a run and then records comparator_fall at no corner, so the schematic line is missing. The run logs give 0.26 us at tt and 0.244 us at slow_cold.
+From the views extracted core, extracted and model from `.ci/run` on a clean clone of commit e68cc1a (README.md), and the view schematic from `signoff sim signoff/denvo.toml rx_typ rx_corners band loop startup threshold trim powerup comparator --schematic` outside CI, on the sources of commit 1e98e1f, whose circuits and benches e68cc1a keeps. In that schematic run the comparator bench at fast_hot printed a fall delay of 0.28 us and then stopped in its trim-code sweep on a time step too small at the bias block's bias_n. signoff voids such a run and then records comparator_fall at no corner, so the schematic line is missing. The run logs give 0.26 us at tt and 0.244 us at slow_cold.
 
 .. END OF RESULTS
 

@@ -42,11 +42,11 @@ Sensitivity is an estimate. ngspice devices are silent in transient, so the mode
 | comparator_fall | at most 1.0 | us | extracted core | 0.55 | 0.584 | 0.564 |
 | powerup_settled | at most 5 | mV | extracted core | 2.163 | 3.43 | 1.11 |
 
-From `.ci/run` on a clean clone of commit 1e98e1f, beside ../shared and with an empty HOME, which exited 0 in 2222 s with all four configurations at SIGNOFF PASS.
+From `.ci/run` on a clean clone of commit e68cc1a in /tmp with an empty HOME, which exited 0 in 2098 s with all four configurations at SIGNOFF PASS. No ../shared stood beside that clone, so its lock checks were not applicable; the CI run of 1e98e1f, with ../shared beside it, passed them and gave the same figures.
 
 <!-- END OF RESULTS -->
 
-The commit after 1e98e1f changes only the documents, the curves, the table generator tools/results.tcl, one comment in tools/model_bench.tcl and the reason of the pending row. S11, the areas, the bit-error curve, the results of the runs outside CI and the schematic view of each row are in doc/datasheet.rst.
+The commit after e68cc1a changes only README.md and doc/datasheet.rst, to name that run. S11, the areas, the bit-error curve, the results of the runs outside CI and the schematic view of each row are in doc/datasheet.rst.
 
 ## Running it
 
@@ -109,17 +109,17 @@ It also needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT` (PSP 103 through
 
 ## Simulation time
 
-The times below are wall-clock times of each run folder in the CI run named under Results, on this 8-core machine, where nothing else ran but a one-minute `make plots` at its start. All eight cores were busy for most of the run. Every ngspice run is single-threaded.
+The times below are wall-clock times of each run folder in the CI run named under Results, on this 8-core machine with nothing else running. All eight cores were busy for most of the run. Every ngspice run is single-threaded.
 
 | bench | runs | longest run |
 |---|---|---|
-| rx_typ, rx_corners | 4 | 36.1 min |
-| model | 3 | 21.1 min, of which the transistor reference (idle bit, one 1 bit, idle bit at -50 dBm) took 13.2 min and 786 s of CPU at tt, the -56 dBm conversion run 7.1 min and the leaves 0.5 min |
-| powerup | 3 | 8.3 min |
-| comparator | 3 | 4.1 min |
-| trim | 30 | 48 s |
-| startup | 3 | 34 s |
-| threshold | 30 | 12 s |
-| band, loop | 6 | 2 s |
+| rx_typ, rx_corners | 4 | 34.1 min |
+| model | 3 | 18.9 min, of which the transistor reference (idle bit, one 1 bit, idle bit at -50 dBm) took 11.9 min and 710 s of CPU at tt, the -56 dBm conversion run 6.4 min and the leaves 0.5 min |
+| powerup | 3 | 7.3 min |
+| comparator | 3 | 4.2 min |
+| trim | 30 | 39 s |
+| startup | 3 | 24 s |
+| threshold | 30 | 7 s |
+| band, loop | 6 | 1.4 s |
 
-The whole of `.ci/run` took 2222 s. Each bench's time-out in signoff/denvo.toml is at least twice its longest run here. On a quiet machine the transistor reference took 610 s of CPU at tt, in the first run of the characterisation at tt outside CI.
+The whole of `.ci/run` took 2098 s. Each bench's time-out in signoff/denvo.toml is at least twice its longest run here. On a quiet machine the transistor reference took 610 s of CPU at tt, in the first run of the characterisation at tt outside CI.
