@@ -14,28 +14,39 @@ test:
 # Both simulators' testbenches; the model bench builds its own in its run folder.
 .PHONY: model
 model:
-	tclsh tools/model.tcl build build/model
+	tclsh model/bench/model.tcl build build/model
 
 # BIT-ERROR RATE
 # The model at tt with noise, 2500 frames (20,000 bits) at each power from -60
-# to -44 dBm; outside CI, with results in doc/ber.rst. MODEL_RUN may name the
+# to -44 dBm, then at -50 and -52 dBm with both trips at the threshold's 3-sigma
+# ends, untrimmed and at the nearest code, and the noise edges with no carrier at
+# every code; outside CI, with results in doc/ber.rst. MODEL_RUN may name the
 # folder of an earlier model bench run at tt to take its parameters from.
 BER_FRAMES := 2500
+# 15152 frames of 66 us listen for 1 s, the count time of the trim procedure
+EDGE_FRAMES := 15152
 MODEL_RUN := build/ber/run
+
+# Threshold error at mean less and plus three sigma, 200 samples (doc/mismatch.rst),
+# and the comparator's rising trip for codes 000 to 111 at tt (doc/datasheet.rst), in mV
+TRIP_ENDS := -7.47 7.17
+TRIM_TRIPS := 8.75 11.25 13.78 16.35 18.96 21.65 24.41 27.26
 
 $(MODEL_RUN)/spec/model/tt/model.params:
 	$(MAKE) layout
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(MODEL_RUN)
 
 ber: $(MODEL_RUN)/spec/model/tt/model.params
-	tclsh tools/ber.tcl $< build/ber $(BER_FRAMES) build/ber/ber.txt
+	tclsh model/bench/ber.tcl sweep $< build/ber $(BER_FRAMES) build/ber/ber.txt
+	tclsh model/bench/ber.tcl ends $< build/ber $(BER_FRAMES) build/ber/ends.txt "$(TRIP_ENDS)" "$(TRIM_TRIPS)"
+	tclsh model/bench/ber.tcl edges $< build/ber $(EDGE_FRAMES) build/ber/edges.txt "$(TRIP_ENDS)" "$(TRIM_TRIPS)"
 	tclsh tools/plot.tcl ber build/ber/ber.txt doc/ber.png
 
 # MODEL FAULT
 # The detector bias slip in a copy, and the model bench at tt on both; outside CI,
 # with results in doc/ber.rst.
 fault-model: layout
-	tclsh tools/fault_model.tcl tests/faults/detector_bias_narrow.patch $(CONFIG) build/fault_model
+	tclsh model/bench/fault_model.tcl tests/faults/detector_bias_narrow.patch $(CONFIG) build/fault_model
 
 # MAIN JOB
 rx: layout
@@ -102,7 +113,7 @@ plots: layout $(MODEL_RUN)/spec/model/tt/model.params
 	signoff sim $(CONFIG) band startup --samples 0 --corner tt,slow_cold,fast_hot --out build/plots -j 2
 	tclsh tools/plot.tcl band build/plots doc/band.png
 	tclsh tools/plot.tcl startup build/plots doc/startup.png
-	tclsh tools/detector_points.tcl $(MODEL_RUN)/spec/model/tt build/plots/detector.txt
+	tclsh model/bench/detector_points.tcl $(MODEL_RUN)/spec/model/tt build/plots/detector.txt
 	tclsh tools/plot.tcl detector build/plots/detector.txt doc/detector.png
 
 doc/layout_%.png: build/layout/%.gds layout/picture.py

@@ -39,7 +39,7 @@ Pins
      - drives up to 10 fF
    * - trim0, trim1, trim2
      - input
-     - static comparator trim code, 100 (trim2 high) untrimmed
+     - static comparator trim code, found for each part at test (see Trim); 100 (trim2 high) is the untrimmed code
      - tied to vdd or vss, never left open or switched in use
    * - vdd
      - supply
@@ -68,6 +68,21 @@ Operating conditions
      - 50 ohm source, series inductor of 34.3 nH at a Q of 15, 100 fF of pad and ESD at rf
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss devices, wcs passives, 1.08 V, 0 C) and fast_hot (ff devices, bcs passives, 1.32 V, 70 C).
+
+Trim
+----
+
+Every part is trimmed at test, and its code is then tied off on the board. Before trim the decision threshold spreads by about 7.5 mV either way at three sigma (Reported figures). In the model at tt a part at the low end of that spread wakes on noise and misses bits at -50 dBm, and one at the high end loses about 1.5 dB of sensitivity (``make ber``, doc/ber.rst). Raising the code by one raises the rising trip by 2.5 to 2.9 mV (Reported figures), and code 100 leaves the trips where the design puts them.
+
+The tester finds the code from the false wake-ups that output noise causes with no carrier. Their count falls by about a factor of ten for each code near the right one, so it marks the trip without an analog pin:
+
+1. Mount the part on its board at 1.2 V and 27 C, with rf terminated and no carrier.
+2. Drive code 000 on the trim pins, power the part up and wait 4 s, the span that ``powerup`` follows while the amplifier's inputs settle.
+3. Count the rising edges of data over 1 s, and note whether data is low at the end of the count.
+4. Drive the next code up, wait 10 ms and count again, up to code 111.
+5. The part's code is the lowest code with at most 120 edges and data low at the end of its count. A part with no such code is rejected.
+
+The procedure takes about 12 s a part. The check that data is low rejects a code whose falling trip lies so far below out's noise that data stays high. The limit of 120 edges lies near the geometric mean of the counts that the model at tt gives for a part without mismatch at codes 011 and 100, about half a step below the nominal trip. On the model's parts at both ends of the spread the procedure picks the code whose trip lies nearest the nominal (doc/ber.rst). The count holds a part's rate of false wake-ups rather than its trip in millivolts, so a part with more noise at out than the model is trimmed a little higher.
 
 Results
 -------
@@ -348,7 +363,7 @@ The real-number model
 
 The model in model/ is one SystemVerilog module a block, wired by a top denvo_rx with real-valued nets and stepped every 10 ns. The detector turns the available RF power into a step on det by a power law with one output pole and adds its noise input before that pole. The amplifier is a first-order high-pass and a first-order low-pass at its measured edges, with its gain and its output held within its measured limits, and its reset closes the pseudo-resistor switches. The comparator rises and falls at its measured trips after its measured delays, and holds data low in reset. Its trip is that of the untrimmed code 100.
 
-The model bench (``model`` in signoff/denvo.toml, tools/model_bench.tcl) characterises the blocks at each corner and writes the parameters that the model reads:
+The model bench (``model`` in signoff/denvo.toml, model/bench/model_bench.tcl) characterises the blocks at each corner and writes the parameters that the model reads:
 
 * the detector pair's step at -50 and -56 dBm, loaded by the amplifier, from two short runs of the receiver, and the power law's exponent from the two,
 * the detector's output pole, the amplifier's gain and edges and the whole band from an .ac of the leaves through the series probe,
@@ -450,7 +465,7 @@ The same bench runs the model in Verilator and in Icarus, checks that both give 
 * ``swing_error_db``, the model's output amplitude for the -50 dBm pattern against the transistors', with the model's noise off. Both sides take the mean of out over the middle half of the first 1 bit less its mean over the idle bit. The transistor side is the receiver with extracted core blocks, sent one idle bit, one 1 bit and one idle bit, 10 to 13 minutes of CPU at tt (README.md gives the runs).
 * ``sensitivity_dbm``, an estimate, since ngspice devices are silent in transient. The output noise of the .noise run is integrated over the measured -3 dB band. The SNR at each input power is the model's noise-free amplitude squared over that variance, and the sensitivity is the power at which the SNR reaches 10 dB.
 
-For bit-error runs the testbench adds white Gaussian noise at the detector's noise input, sized so that the model's output carries the same variance over the measured band. The noise comes from the testbench's own seeded generator, so that both simulators draw the same samples.
+For bit-error runs the testbench adds white Gaussian noise at the detector's noise input, sized so that the model's output carries the same variance over the measured band. The noise comes from the testbench's own seeded generator, so that both simulators draw the same samples. The testbench also counts the rising edges of data, which the trim procedure's runs read with no carrier.
 
 Curves
 ------

@@ -72,6 +72,9 @@ The second stage switched inside the mirror's triode region
 A keeper on second widened the hysteresis
    A pull-up on second switched by data cleaned the output edges, but the first stage's gain of a few tens turned it into 6.5 to 7.5 mV of hysteresis at fast_hot and slowed the rising edge (scratch). It was dropped.
 
+Untrimmed parts at the threshold's ends
+   The model at tt with both trips 7.47 mV low, the low end of the 200-sample spread, read 1320 of 20,000 bits wrong at -50 dBm, every one after an edge of noise, and with both trips 7.17 mV high it missed 4516 bits at -52 dBm against 118 at the nominal trip (``make ber``, doc/ber.rst). The datasheet gave no way to find a part's code. It now gives a trim procedure on the macro's pins, which counts data's rising edges with no carrier at each code and keeps the lowest code with at most 120 in 1 s. In the model's runs it picks the code nearest the nominal for a part at each end, and those parts then read every bit at -50 dBm.
+
 Bias
 ----
 
@@ -159,6 +162,12 @@ The detector pole read the wrong crossing under the fault
 
 ngspice's rusage reports wall-clock time
    The ngspice here is built with OpenMP, and its ``rusage`` gives wall-clock seconds and no ``cputime``. The model bench takes the transistor reference's CPU time from the shell's ``times`` after the run instead.
+
+The edge count read zero in Verilator
+   The testbench's count of rising edges of data, which the trim procedure's model runs need, first read 0 in Verilator for a clean -50 dBm frame, where Icarus and a -O0 Verilator build counted two edges a frame (``model-edges`` in tests/model.test). The count was kept across frames and raised inside the step loop after its clock wait, and the -O2 build of Verilator 5.046 lost it. The testbench now counts each frame's edges and adds them after the frame, as it does the bit errors, and both simulators agree.
+
+A comment that begins with the simulator's name
+   A testbench comment that began "Verilator 5.046" stopped the build with BADVLTPRAGMA, since Verilator reads a comment that starts with its own name as a directive. Comments in model/ do not begin with that word.
 
 Layout
 ------

@@ -344,6 +344,7 @@ module denvo_tb;
         real sigma_v;
         int first_one;
         int bit_errors;
+        int rising_edges;
         real first_amplitude;
         real amplitude_sum;
         int boundary;
@@ -360,6 +361,7 @@ module denvo_tb;
         int read_count;
         int wrong;
         int errors;
+        int edges;
 
         // Swing, as measure::swing does it
         int high_from;
@@ -386,6 +388,7 @@ module denvo_tb;
         high_from = frame_start + first_one * bit_steps + bit_steps / 4;
         high_to = frame_start + first_one * bit_steps + 3 * bit_steps / 4;
         bit_errors = 0;
+        rising_edges = 0;
         first_amplitude = 0.0;
         amplitude_sum = 0.0;
 
@@ -398,6 +401,7 @@ module denvo_tb;
             sample = 0;
             read_count = 0;
             wrong = 0;
+            edges = 0;
             high_sum = 0.0;
             rest_sum = 0.0;
             boundary = frame_start;
@@ -436,6 +440,10 @@ module denvo_tb;
                 // first sample at 1 after one at 0.
                 if (n >= frame_start && n <= frame_start + bit_steps && level)
                     idle_error = 1'b1;
+                // Counted a frame at a time and added up after the frame. A count
+                // kept across frames here read 0 in a -O2 build of Verilator 5.046.
+                if (level && !previous)
+                    edges++;
                 if (!edge_found) begin
                     if (n > frame_start && level && !previous) begin
                         edge_found = 1'b1;
@@ -467,6 +475,7 @@ module denvo_tb;
             else
                 errors = idle_error + pattern_bits;
             bit_errors += errors;
+            rising_edges += edges;
 
             amplitude = high_sum / (high_to - high_from) - rest_sum / (rest_to - rest_from);
             if (frame == 0)
@@ -478,6 +487,8 @@ module denvo_tb;
         $display("frames = %0d", frames);
         $display("bits = %0d", (pattern_bits + 2) * frames);
         $display("bit_errors = %0d", bit_errors);
+        $display("rising_edges = %0d", rising_edges);
+        $display("listen_s = %.9e", real'(frames) * (frame_steps - reset_steps) * step_s);
         $display("amplitude_v = %.9e", first_amplitude);
         $display("amplitude_mean_v = %.9e", amplitude_sum / frames);
         $display("result = %s", bit_errors == 0 ? "PASS" : "FAIL");

@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. tools characterise_measure.tcl]
+source [file join $here .. model bench characterise_measure.tcl]
 set cases [file join $here cases characterise]
 
 proc case {name} {

@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. tools model.tcl]
+source [file join $here .. model bench model.tcl]
 set cases [file join $here cases model]
 set builds [file join $here .. build model_tests]
 set simulators {verilator icarus}
@@ -135,6 +135,15 @@ foreach simulator $simulators {
         figure $simulator long_fall bit_errors power_dbm -50 frames 2 noise 0
     } -result 4
 
+    test model-edges-$simulator "two rising edges a frame without noise ($simulator)" -body {
+        set result [simulate $simulator typical power_dbm -50 frames 3 noise 0]
+        list [dict get $result rising_edges] [expr {abs([dict get $result listen_s] - 3 * 66e-6) < 1e-12}]
+    } -result {6 1}
+
+    test model-edges-quiet-$simulator "no carrier and no noise, no edge ($simulator)" -body {
+        figure $simulator typical rising_edges power_dbm -120 frames 3 noise 0
+    } -result 0
+
     test model-exponent-$simulator "the square of the power ratio at -44 dBm ($simulator)" -body {
         set linear [figure $simulator square_law amplitude_v power_dbm -44 noise 0]
         set squared [figure $simulator fourth_power amplitude_v power_dbm -44 noise 0]
@@ -183,6 +192,13 @@ test model-seed {another seed draws other noise} -body {
     set second [figure verilator typical amplitude_mean_v power_dbm -50 frames 20 seed 2 noise 1]
     expr {$first != $second}
 } -result 1
+
+# The same noise crosses a trip 15 mV lower more often
+test model-edges-trip {noise edges without a carrier grow as the trips fall} -body {
+    set nominal [figure verilator typical rising_edges power_dbm -120 frames 50 seed 3 noise 1]
+    set lowered [figure verilator low_trip rising_edges power_dbm -120 frames 50 seed 3 noise 1]
+    list [expr {$nominal < $lowered}] [expr {$lowered > 50}]
+} -result {1 1}
 
 # The swing of noise alone over 200 seeds, 5 % standard error, within 15 % of
 # the integral: a density off by the square root of 2 is caught.

@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. tools sensitivity.tcl]
+source [file join $here .. model bench sensitivity.tcl]
 set cases [file join $here cases sensitivity]
 
 proc case {name} {

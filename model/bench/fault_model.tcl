@@ -1,4 +1,4 @@
-set root [file dirname [file dirname [file normalize [info script]]]]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root tools measure.tcl]
 
 proc fail {message} {

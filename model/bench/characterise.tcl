@@ -40,7 +40,7 @@ proc show {name value} {
 }
 
 # RUNS
-set root [file dirname [file dirname [file normalize [info script]]]]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set folder [measure::environment SIGNOFF_DIR]
 set celsius [measure::environment SIGNOFF_TEMP]
 set corner [measure::environment SIGNOFF_CORNER]
@@ -69,7 +69,7 @@ if {[catch {
     dict set figures transistor_swing_v [dict get $reference swing_v]
     characterise::check_plausible $figures
     characterise::write_params [file join $folder params.txt] $figures [list \
-        "Denvo model parameters at $corner, [measure::environment SIGNOFF_VDD] V and $celsius C, from tools/characterise.tcl" \
+        "Denvo model parameters at $corner, [measure::environment SIGNOFF_VDD] V and $celsius C, from model/bench/characterise.tcl" \
         "noise_density_v_rthz is added from noise.dat"]
 } message]} {
     puts stderr $message

@@ -1,6 +1,6 @@
-set tools [file dirname [file normalize [info script]]]
-source [file join $tools sensitivity.tcl]
-source [file join $tools model.tcl]
+set here [file dirname [file normalize [info script]]]
+source [file join $here sensitivity.tcl]
+source [file join $here model.tcl]
 
 proc fail {message} {
     puts stderr "model bench: $message"
@@ -28,7 +28,7 @@ if {[catch {measure::environment SIGNOFF_DIR} folder]} {
 
 # CHARACTERISATION
 # The transistor runs write params.txt and noise.dat here and print their figures.
-if {[catch {exec [info nameofexecutable] [file join $tools characterise.tcl] 2>@ stderr} output]} {
+if {[catch {exec [info nameofexecutable] [file join $here characterise.tcl] 2>@ stderr} output]} {
     fail "the characterisation failed: $output"
 }
 puts $output

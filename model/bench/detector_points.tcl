@@ -3,7 +3,7 @@ proc fail {message} {
     exit 1
 }
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tools measure.tcl]
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh detector_points.tcl MODEL_RUN_FOLDER TABLE"
@@ -34,7 +34,7 @@ set measured [dict create \
 
 # The model's law over the bit-error sweep and beyond
 set channel [open $table w]
-puts $channel "# Written by tools/detector_points.tcl from $folder"
+puts $channel "# Written by model/bench/detector_points.tcl from $folder"
 puts $channel "power_dbm step_mv model_mv"
 for {set power -70} {$power <= -40} {incr power} {
     set law [expr {1e3 * abs([dict get $parameters detector_step_v])

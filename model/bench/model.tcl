@@ -1,7 +1,7 @@
 namespace eval model {
     namespace export build command run
-    variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable figures {frames bits bit_errors amplitude_v amplitude_mean_v result}
+    variable source_folder [file dirname [file dirname [file normalize [info script]]]]
+    variable figures {frames bits bit_errors rising_edges listen_s amplitude_v amplitude_mean_v result}
     variable option_names {power_dbm frames seed noise}
 }
 
@@ -10,10 +10,10 @@ proc model::fail {message} {
 }
 
 proc model::sources {} {
-    variable root
-    set files [lsort [glob -nocomplain -directory [file join $root model] *.sv]]
+    variable source_folder
+    set files [lsort [glob -nocomplain -directory $source_folder *.sv]]
     if {![llength $files]} {
-        fail "no SystemVerilog files in [file join $root model]"
+        fail "no SystemVerilog files in $source_folder"
     }
     return $files
 }

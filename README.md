@@ -81,7 +81,7 @@ Runs outside CI, whose results are recorded in doc/:
 | `make crossings` | each block's shortest bench at ff 70 C 1.08 V, ss with bcs passives and ff with wcs passives | doc/crossings.rst |
 | `make mismatch` | threshold on 200 samples from another seed set | doc/mismatch.rst |
 | `make strong` | the pattern at the largest input decoded, at tt | doc/crossings.rst |
-| `make ber` | the model at tt with noise, 20,000 bits at each power from -60 to -44 dBm, and the curve doc/ber.png | doc/ber.rst |
+| `make ber` | the model at tt with noise, 20,000 bits at each power from -60 to -44 dBm, and the curve doc/ber.png; the same at -50 and -52 dBm with the trips at the threshold's 3-sigma ends, untrimmed and trimmed; the noise edges with no carrier at every trim code | doc/ber.rst |
 | `make fault-model` | the model bench at tt on the project and on a copy with the detector bias slip | doc/ber.rst |
 | `make plots` | band and startup at the three corners, and the curves doc/band.png and doc/startup.png | doc/datasheet.rst |
 | `make guesses` | the operating point at the three corners, rewriting bench/guesses.inc and bench/receiver_guesses.inc | after a change that moves the operating point |
@@ -101,7 +101,8 @@ It also needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT` (PSP 103 through
 | layout/ | one Magic script a drawn block, and the GDS and picture helpers |
 | bench/ | plain ngspice decks, one a bench, and the includes they share |
 | model/ | the real-number SystemVerilog model, one module a block, the top denvo_rx and its self-checking testbench |
-| tools/ | measure.tcl (bit reading, swing, rest levels, band edges, loop gain, start-up, trip level, the operating-point check), trim.tcl (the trim search), model_bench.tcl (the model bench) with characterise.tcl and characterise_measure.tcl (its transistor runs), sensitivity.tcl (noise integration, SNR and the sensitivity solve), model.tcl (building and running the model), ber.tcl and fault_model.tcl (the runs outside CI), guesses.tcl (the operating-point guesses), results.tcl and parameters.tcl (the generated tables) and plot.tcl (the curves) |
+| model/bench/ | model_bench.tcl (the model bench) with characterise.tcl and characterise_measure.tcl (its transistor runs), sensitivity.tcl (noise integration, SNR and the sensitivity solve), model.tcl (building and running the model), ber.tcl (the bit-error runs and the trip ends), fault_model.tcl (the model fault) and detector_points.tcl (the detector curve's points) |
+| tools/ | measure.tcl (bit reading, swing, rest levels, band edges, loop gain, start-up, trip level, the operating-point check, and the file and parameter helpers that the other scripts share), trim.tcl (the trim search), guesses.tcl (the operating-point guesses), results.tcl and parameters.tcl (the generated tables) and plot.tcl (the curves) |
 | tests/ | tcltest suites, their cases and the planted faults |
 | signoff/ | the locked limits, the configurations and the pending list |
 | extra/ | the configuration of the runs outside CI |
