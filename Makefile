@@ -2,7 +2,7 @@ CONFIG := signoff/denvo.toml
 CORNER := tt
 BENCH := rx_typ
 
-.PHONY: all test rx bench guesses crossings strong mismatch ber fault-model plots signoff layout pictures clean
+.PHONY: all test rx bench guesses crossings crossings-strong overload mismatch ber fault-model plots signoff layout pictures clean
 
 all: test signoff
 
@@ -69,10 +69,16 @@ guesses: layout
 crossings: layout
 	signoff sim extra/denvo_extra.toml operating_point band loop startup comparator detector --samples 0 --corner slow_cold,fast_hot_low,slow_cold_bcs,fast_hot_wcs --out build/crossings -j 4
 
-# LARGEST INPUT
-# The pattern at the largest input that the datasheet gives, at tt; outside CI.
-strong: layout
-	signoff sim extra/denvo_extra.toml rx_strong --corner tt --samples 0 --out build/strong
+# STRONG FRAME AT THE CROSSINGS
+# rx_strong at the three crossing corners beyond the sign-off's; outside CI, with
+# results in doc/crossings.rst.
+crossings-strong: layout
+	signoff sim extra/denvo_extra.toml rx_strong --corner fast_hot_low,slow_cold_bcs,fast_hot_wcs --samples 0 --out build/crossings_strong -j 3
+
+# OVERLOAD
+# The short frame at -10 dBm at tt; outside CI, with results in doc/crossings.rst.
+overload: layout
+	signoff sim extra/denvo_extra.toml rx_overload --corner tt --samples 0 --out build/overload
 
 # MISMATCH
 # threshold on 200 samples from another seed set; outside CI, with results in doc/mismatch.rst.

@@ -1,21 +1,10 @@
 * FRAME
-* One idle bit, the pattern bit1..bit6, one idle bit; only carrier-on bits hold RF.
-* The run starts from the steady state, with rst low and the pseudo-resistors
-* carrying the input pair's gate current, where the part spends its life.
-.param bit_time=8u frame_start=2u edge=20n
-.param bit1=1 bit2=0 bit3=1 bit4=1 bit5=0 bit6=0
-.param frame_end={frame_start+8*bit_time}
-
-* KEYING
-* 20 ns edges; the envelope's corners are the transient's breakpoints
-venvelope envelope 0 pwl(0 0
-+ {frame_start+1*bit_time} 0     {frame_start+1*bit_time+edge} {bit1}
-+ {frame_start+2*bit_time} {bit1} {frame_start+2*bit_time+edge} {bit2}
-+ {frame_start+3*bit_time} {bit2} {frame_start+3*bit_time+edge} {bit3}
-+ {frame_start+4*bit_time} {bit3} {frame_start+4*bit_time+edge} {bit4}
-+ {frame_start+5*bit_time} {bit4} {frame_start+5*bit_time+edge} {bit5}
-+ {frame_start+6*bit_time} {bit5} {frame_start+6*bit_time+edge} {bit6}
-+ {frame_start+7*bit_time} {bit6} {frame_start+7*bit_time+edge} 0)
+* The including deck keys the carrier with v(envelope) and sets frame_bits; the
+* frame is one idle bit, those bits and one idle bit. The run starts from the
+* steady state, with rst low and the pseudo-resistors carrying the input pair's
+* gate current, where the part spends its life.
+.param stop_time={frame_start+(frame_bits+2)*bit_time+1u}
+.csparam stop_time={stop_time}
 
 * GENERATOR, BOARD AND RECEIVER
 .include rx_board.inc
@@ -38,7 +27,7 @@ end
 * The 2 ns limit keeps trap out of a time step too small at the board's inductor
 * when data falls after the carrier has stopped, for 1 % more points.
 option method=trap
-tran 100n 67u 0 2n
+tran 100n $&stop_time 0 2n
 rusage trantime tranpoints
 linearize v(data) v(xdut.out) v(xdut.vref) v(vdd) i(vsupply)
 let data = v(data)

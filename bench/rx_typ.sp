@@ -1,6 +1,7 @@
 Denvo receiver, -50 dBm pattern at typical
 
 .param power_dbm=-50
+.include rx_pattern.inc
 .include rx_chain.inc
 
 .control

@@ -518,7 +518,7 @@ The replica detector
    The original biased the detector's gate from a pin and fed a single-ended amplifier whose reference was also a pin. Denvo's replica detector drives the amplifier's other input through a matched capacitor, so the detectors' drift with supply, bias and temperature is common mode, and the macro needs no analog pin.
 
 The on-chip comparator with trim
-   The original had no comparator on chip. Denvo's comparator slices the amplifier output against vref with a built-in imbalance for the trip and cross-coupled loads for hysteresis. Three binary-weighted slices on static pins trim its threshold, whose error before trim is dominated by the OTA's and the comparator's own mismatch.
+   The original had no comparator on chip. Denvo's comparator slices the amplifier output against vref with a PMOS pair whose in side is wider than its ref side, which sets the trip, into a mirror whose diode sits on the in side. Its hysteresis comes from a 1.5 um slice of the pair that sits on the in side while data is low and moves to the ref side while data is high, switched by the second stage and by data. Three binary-weighted slices on static pins move their width from the ref side to the in side to trim the threshold, whose error before trim is dominated by the OTA's and the comparator's own mismatch.
 
 The data rate and the band
    The original's band of about 2 kHz suited a slow data rate, and its estimated sensitivity was -64.7 dBm with a 1.8 uW amplifier (section 4.3, "Noise figure and sensitivity"). At 125 kb/s the band is about a hundred times wider. Behind a square-law detector that much more noise power costs about 10 dB of sensitivity, and the model bench estimates -54.9 dBm here.

@@ -139,7 +139,23 @@ The release of rst stopped the power-up run
    The same CI run stopped ``powerup`` at tt and fast_hot on a time step too small, each time as rst was released, with the step falling from its 100 us limit. The node named was first the board node beside the inductor and, once the board was reduced to the source and pad that rf sees at baseband, rf itself, so the named node only shows where the collapse ended. Scratch copies of the fast_hot deck failed under trap with 100 us steps and under gear with 20 us steps, and ran through both ramps under trap with 20 us steps. ``powerup`` ran that way at about five times the points, setting trap before each ramp, since a first version that set it once stopped on the slow ramp at fast_hot. The next CI run still stopped the slow ramp at tt, just before the release. With ``trtol=1`` added, a scratch ``signoff sim powerup`` ran both ramps at all three corners.
 
 Strong inputs stretch the 1 bits
-   ``make strong`` at -30 dBm read 111110 for 101100. The amplifier's output rails at about 680 mV above vref, and data falls 4.7 us after the carrier ends. The bit reader samples each bit 4 us after the point where data first rose plus whole bit times, 4.3 us after the carrier ends in this run, so the 0 bit after each 1 reads high. Scratch copies of the same deck read the pattern with two errors at -36 dBm and without error at -40 dBm, so -40 dBm is the largest input that we show decoding, and ``rx_strong`` runs there. A faster recovery from saturation, such as a clamp on out, is not built.
+   ``make strong`` at -30 dBm read 111110 for 101100. The amplifier's output rails at about 680 mV above vref, and data falls 4.7 us after the carrier ends. The bit reader samples each bit 4 us after the point where data first rose plus whole bit times, 4.3 us after the carrier ends in this run, so the 0 bit after each 1 reads high. Scratch copies of the same deck read the pattern with two errors at -36 dBm and without error at -40 dBm, so -40 dBm was then the largest input that we showed decoding. The next two notes find the mechanism and record what we tried against it.
+
+What holds data high after a strong 1
+   We ran one 8 us bit at -30 dBm at tt on the extracted core, saving det, rep, inn, inp, out, vref, data and the comparator's internal nodes (a scratch copy of the receiver deck). While the carrier is on, det falls 52 mV and out rails at 1.15 V, 698 mV above vref. The railed OTA no longer holds inn, which follows det down by 38 mV through C1, while inp moves by less than 0.5 mV. Within 0.2 us of the carrier's end det is back within 3 mV of rest, because with out railed it drives only C1 in series with inn's own capacitance. Then out decays as a single pole of about 0.72 us, the closed-loop pole that sets the upper band edge, and passes the 14.5 mV falling trip 3.1 us after the carrier. Data falls 1.5 us later still, at 4.6 us. A scratch variant of the same run with the carrier at 245 MHz, the board scaled to match, saved the comparator's nodes. While in is far above ref, the in-side mirror diode starves to 0.09 V and drain_ref rides up with the tail to about 1.06 V, so both must come back on the small currents that flow near the trip. The same tail movement kicks vref up by 25 mV when out rails and down by 14 mV when it falls, through the ref device's gate and the 11.5 fF of wiring between in and ref, and vref takes tens of microseconds to return. At this level no charge is lost: 17 us after the bit inn and inp stand within 0.1 mV of their levels before it.
+
+   At -20 dBm (one bit at tt and at fast_hot, run on to 60 us) det falls 248 mV and inn 224 mV. The middle nodes of the minus-side pseudo-resistor follow fb up by about 660 mV, and while fb sits at the rail the devices at its end pass current into them. After the carrier they stay 2 to 6 mV above their earlier levels at tt and bleed into inn over milliseconds, so out stands 7.5 mV above vref 50 us later, against 0.5 mV before. At fast_hot the same nodes end 2 to 13 mV low and out 34 to 45 mV below vref. ``rx_strong`` on the short frame at tt (two 1 bits, 16 us of carrier) leaves out 15 mV above vref, on the falling trip, from 6 us after the carrier to the end of the frame, and reads 111 for 110.
+
+   So three things are slow after a strong 1: out's return from the rail at the band's own pole, the comparator's starved first stage, and the charge that the railed fb pushes into the minus pseudo-resistor. det, inn and inp are not.
+
+Limiting the swing does not bring -20 dBm in
+   We tried three fixes on the extracted core at tt, each on one 8 us bit at -20 dBm in scratch copies of the receiver deck, with the blocks' extracted netlists edited by hand. With the short frame's timing, data must fall within about 4.1 us of the carrier's end for the 0 bit after a 1 to read low. Without a change data was still high 5.9 us after the carrier.
+
+   * An NMOS diode of 0.15u/18u on drain_ref, which holds that node below about 0.47 V while data is high, and a 2u PMOS keeper on each side of the mirror with its gate on ref, so that the in-side diode never starves. vref no longer moves by more than 4 mV, and data fell 5.2 us after the carrier.
+   * The same with an 8u/0.5u PMOS from out to vss whose gate is on vref, which holds out about 410 mV above vref. Data fell 4.9 us after the carrier.
+   * The drain_ref diode with the same clamp's gate on the OTA's drain_plus instead, which sinks while the OTA is railed and so holds out at 130 to 155 mV. Data fell 5.0 us after the carrier.
+
+   Each fix shortens the first part of the recovery, but two things stay. Out and det still return at the band's own poles from the level where the OTA leaves saturation, and a clamp on out cannot hold that level much lower than about 0.25 V above vref without drawing current at the sensitivity's swing, where out's closed-loop output resistance is about 3.4 Mohm. And out ends 9 mV above vref in every case, since inn's 235 mV excursion alone, not only fb's rail, leaves the minus pseudo-resistor's middle nodes 5 to 7 mV off. So we built none of them. The short frame at -20 dBm stays in signoff/pending with its three attempts, and ``rx_strong`` prints its figures in every CI run.
 
 The drawn detector pair detuned the match
    The extracted pair presents 23.1 fF at rf against 13.8 fF on the schematic, mostly the coupling MIM's bottom plate and the rf route, so the 37.1 nH inductor put the resonance 4 % off the carrier. ``detector`` at tt gave a step of 0.51 mV at -50 dBm. The board's inductor is now 34.3 nH for 123.1 fF, which gives 0.69 mV. The rest of the loss against the schematic's 0.79 mV is the sense node's 12.7 fF of wiring, which the schematic had put at 3 fF.

@@ -96,7 +96,7 @@ The first cut was read again as a designer reads it: netlists, benches, the oper
      - decode_corners was missed. At -44 dBm the 1 bits are stretched (data falls 4.9 us after the carrier, against a sample 4.95 us after the bit boundary), and in the receiver bench out's rest level walked up with every 1 bit.
      - high
      - The comparator's hysteresis moved from a cross-coupled load to a slice switched by the output, which removes the slow latch recovery. The faster OTA of C3 brings out down sooner. The walk is re-read from the steady state of C5.
-     - ``comparator`` prints fall_delay_us at every corner and the project row comparator_fall holds it. ``rx_corners`` prints rest_before_mv and rest_after_mv. ``make strong`` decodes the pattern at -40 dBm; at -36 and -30 dBm the 1 bits still stretch past the next sample (doc/design_notes.rst).
+     - ``comparator`` prints fall_delay_us at every corner and the project row comparator_fall holds it. ``rx_corners`` prints rest_before_mv and rest_after_mv. The pattern decoded at -40 dBm at tt; stronger inputs are D1 below.
    * - C5
      - The receiver benches started 2.5 ms after a supply ramp, with the pseudo-resistors at zero current and a lower band edge near 8 Hz, a state that the part leaves within a second.
      - medium
@@ -107,3 +107,58 @@ The first cut was read again as a designer reads it: netlists, benches, the oper
      - medium
      - ``powerup`` follows both ramps for 4 s under trap with steps of up to 20 us. The drift is over by about 2 s at slow_cold.
      - ``powerup`` at every corner, rows powerup_quiet and powerup_settled.
+
+Review of the drawn core
+------------------------
+
+The drawn core was read again against the plan's next step, strong inputs and margins. Six faults came from that reading (D1 to D6). The plan's own review added two that this step builds (F4 and F5). Figures are from the extracted core unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The range is 10 dB. At -30 dBm out rails about 690 mV above vref and data falls 4.6 us after the carrier, so the 0 bit after a 1 reads high.
+     - high
+     - The mechanism is in doc/design_notes.rst ("What holds data high after a strong 1"): out's return from the rail at the band's own pole, the comparator's starved first stage, and charge left in the minus pseudo-resistor's middle nodes. Three scratch fixes (a drain_ref clamp, then clamps on out at about 410 and 140 mV) left data high 4.9 to 5.2 us after an 8 us bit at -20 dBm at tt, against about 4.1 us allowed, so none was built.
+     - ``rx_strong`` (the short frame at -20 dBm) at every corner, project row decode_strong, listed in signoff/pending as out of reach; the frame at the crossings and at -30 and -40 dBm in doc/crossings.rst.
+   * - D2
+     - The datasheet's survival level at -10 dBm was an estimate.
+     - medium
+     - ``make overload`` runs the short frame at -10 dBm at tt. The datasheet gives the largest input decoded at each corner, the -10 dBm run and the supply power with a strong carrier, each with its run.
+     - ``make overload`` and ``rx_strong``, doc/crossings.rst.
+   * - D3
+     - D3_FAILING
+     - medium
+     - D3_FIX
+     - D3_COVER
+   * - D4
+     - Untrimmed parts at the threshold's 3-sigma ends fail in noise, and the datasheet gave no way to trim.
+     - medium
+     - ``make ber`` runs the model at -50 and -52 dBm with the trips at both 3-sigma ends, untrimmed and at the nearest code, and counts the noise edges with no carrier code by code. The datasheet gives a trim procedure on the pins, which picks the same codes, and states that parts are trimmed.
+     - ``make ber``, doc/ber.rst; tests/ber.test for the trip-end and edge-count modes.
+   * - D5
+     - The datasheet's note on the comparator described the cross-coupled hysteresis that the redesign removed.
+     - low
+     - The note describes the switched hysteresis slice and the trim slices as ip/comparator.spice draws them. The datasheet's other prose was read against the netlists once.
+     - Reading the datasheet against ip/ at each change of a block.
+   * - D6
+     - tools/ mixed four concerns in fourteen scripts.
+     - low
+     - The model bench's scripts live in model/bench/. tools/ holds the bench measurements, the trim search, the guesses and the table writers.
+     - ``make test`` and the model bench in CI.
+   * - F4
+     - A threshold target of 8.5 mV on the sign-off's 30 samples would fail on landing.
+     - medium
+     - The 8.5 mV margin is held on the 200 samples of ``make mismatch``; the 30-sample row stays at the specification's 10 mV.
+     - ``make mismatch`` after each change to the amplifier or comparator, doc/mismatch.rst. Neither block changed in this step.
+   * - F5
+     - More full-length receiver runs would fill all eight cores for about 50 minutes of CI.
+     - medium
+     - The strong-input row runs a short frame (idle, 1, 1, 0, idle) of about 20 minutes a run, and -10 dBm is a make target outside CI.
+     - The CI run's time and each bench's time in the README.

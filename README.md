@@ -80,7 +80,8 @@ Runs outside CI, whose results are recorded in doc/:
 |---|---|---|
 | `make crossings` | each block's shortest bench at ff 70 C 1.08 V, ss with bcs passives and ff with wcs passives | doc/crossings.rst |
 | `make mismatch` | threshold on 200 samples from another seed set | doc/mismatch.rst |
-| `make strong` | the pattern at the largest input decoded, at tt | doc/crossings.rst |
+| `make crossings-strong` | the short frame at -20 dBm (rx_strong) at the same three corners | doc/crossings.rst |
+| `make overload` | the short frame at -10 dBm at tt | doc/crossings.rst |
 | `make ber` | the model at tt with noise, 20,000 bits at each power from -60 to -44 dBm, and the curve doc/ber.png; the same at -50 and -52 dBm with the trips at the threshold's 3-sigma ends, untrimmed and trimmed; the noise edges with no carrier at every trim code | doc/ber.rst |
 | `make fault-model` | the model bench at tt on the project and on a copy with the detector bias slip | doc/ber.rst |
 | `make plots` | band and startup at the three corners, and the curves doc/band.png and doc/startup.png | doc/datasheet.rst |
