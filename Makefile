@@ -2,7 +2,7 @@ CONFIG := signoff/denvo.toml
 CORNER := tt
 BENCH := rx_typ
 
-.PHONY: all test rx bench guesses crossings strong mismatch ber fault-model plots signoff layout pictures clean
+.PHONY: all test rx bench noise guesses crossings strong mismatch ber fault-model plots signoff layout pictures clean
 
 all: test signoff
 
@@ -45,6 +45,13 @@ rx: layout
 # ONE BENCH AT ONE CORNER
 bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# NOISE BY DEVICE
+# Each device's density at det and at out and its share of the band's variance,
+# carrier off, at one corner; outside CI. The table is noise_table.md in the run.
+noise: layout
+	signoff sim extra/denvo_extra.toml noise --corner $(CORNER) --samples 0 --out build/noise
+	cat build/noise/spec/noise/$(CORNER)/noise_table.md
 
 # OPERATING-POINT GUESSES
 # Run after a change that moves the leaves' operating point, and commit both files.

@@ -19,7 +19,84 @@ The coupling MIM adds to the detector pole
    At baseband rf is at ground, so the diode's resistance also charges the coupling MIM. At 296 fF that added about 0.03 us (scratch, tt). The coupling MIM was cut to 218 fF (still fifteen times the sense node) and the filter MIM from 97 to 55 fF, which brought the step's time constant from 0.357 to 0.332 us (scratch, tt, with an ideal virtual ground behind C1).
 
 The diodes' flicker noise doubles the detector noise
-   ``detector`` at tt gives 152 nV/rtHz at 10 kHz on det minus rep, against about 74 nV/rtHz planned. The white floor is 49 nV/rtHz a side, as planned, but each diode's flicker noise is 96 nV/rtHz at 10 kHz with its corner near 40 kHz. Integrated from 10 Hz to 200 kHz that is 71 uV rms before the OTA, which would take the SNR at -50 dBm from about 24 dB to about 20 dB. Larger diodes gained at most 1.3 dB in scratch runs and cost step or input capacitance. This is open until the model's sensitivity estimate exists.
+   ``detector`` at tt gives 152 nV/rtHz at 10 kHz on det minus rep, against about 74 nV/rtHz planned. The white floor is 49 nV/rtHz a side, as planned, but each diode's flicker noise is 96 nV/rtHz at 10 kHz with its corner near 40 kHz. Integrated from 10 Hz to 200 kHz that is 71 uV rms before the OTA, which would take the SNR at -50 dBm from about 24 dB to about 20 dB. Larger diodes gained at most 1.3 dB in scratch runs and cost step or input capacitance. The model bench later put the sensitivity at -54.90 dBm at tt (CI run of 1e98e1f), and the notes below split the noise by device.
+
+Noise by device
+   ``make noise`` runs bench/noise.sp, the receiver at rest with the carrier off, and ``tools/noise_table.tcl`` sums ngspice's noise sources of each device and integrates them over the band that the series probe measures, as the model bench does. The tables below are from ``make noise`` at tt on the sources of 28f2bdb, outside CI, with the detector pair, the amplifier and the comparator extracted and the bias block from its schematic. The band is 105.1 Hz to 204.2 kHz. Devices under 0.5 % at both outputs are left out, and the flicker column is the flicker part of each device's band variance. The integrated noise at out, 3659 uV rms, is the 3.66 mV of the model bench.
+
+   At det minus rep, in nV/rtHz:
+
+   ====================  ======  =====  ======  =======  =======  ==========  =========  ===========
+   device                100 Hz  1 kHz  10 kHz  100 kHz  200 kHz  uV in band  share (%)  flicker (%)
+   ====================  ======  =====  ======  =======  =======  ==========  =========  ===========
+   xdiode_signal         958     304    101     40.8     31.3     29.1        38.2       79
+   xdiode_replica        958     304    101     40.9     31.3     29.1        38.2       79
+   xsource_signal        94.5    41.7   31.9    28.6     25.1     13.0        7.6        3
+   xsource_replica       94.5    41.7   31.9    28.6     25.1     13.0        7.6        3
+   xfilter_res_signal    19.5    19.5   19.5    18.1     15.9     8.1         3.0        0
+   xfilter_res_replica   19.5    19.5   19.5    18.2     15.9     8.1         3.0        0
+   OTA pair, each side   0.19    0.59   2.06    9.6      14.0     4.4         0.9        25
+   total                 1361    435    152     76.7     65.5     47.2        100
+   ====================  ======  =====  ======  =======  =======  ==========  =========  ===========
+
+   At out, in uV/rtHz:
+
+   ==========================  ======  =====  ======  =======  =======  ==========  =========  ===========
+   device                      100 Hz  1 kHz  10 kHz  100 kHz  200 kHz  uV in band  share (%)  flicker (%)
+   ==========================  ======  =====  ======  =======  =======  ==========  =========  ===========
+   OTA pair, minus side        40.3    16.8   6.08    2.91     2.12     1795        24.1       63
+   OTA pair, plus side         40.4    16.8   6.08    2.91     2.12     1795        24.1       63
+   xdiode_replica              33.6    14.6   5.06    2.02     1.39     1409        14.8       79
+   xdiode_signal               33.5    14.6   5.06    2.02     1.39     1408        14.8       79
+   OTA xsource_out             12.7    5.62   2.18    1.23     0.93     684         3.5        48
+   OTA xsource_diode           12.7    5.60   2.18    1.22     0.93     681         3.5        48
+   xsource_replica             3.31    2.00   1.60    1.41     1.11     635         3.0        3
+   xsource_signal              3.31    2.00   1.60    1.41     1.11     635         3.0        3
+   OTA xload_plus_lower        5.95    2.77   1.42    1.07     0.84     513         2.0        18
+   OTA xload_minus_lower       5.93    2.77   1.42    1.07     0.84     513         2.0        18
+   xfilter_res_replica         0.68    0.94   0.98    0.90     0.71     398         1.2        0
+   xfilter_res_signal          0.68    0.94   0.98    0.90     0.71     398         1.2        0
+   OTA xcopy_minus_lower       4.32    2.01   1.02    0.77     0.60     370         1.0        19
+   OTA xcopy_plus_lower        4.28    1.99   1.02    0.77     0.61     369         1.0        18
+   107 others                                                           346         0.9
+   total                       80.5    33.2   12.2    6.11     4.50     3659        100
+   ==========================  ======  =====  ======  =======  =======  ==========  =========  ===========
+
+   The diodes' flicker noise is three quarters of the noise at det, as the note above found, but at out the OTA's input pair, 5 um^2 a side, gives 48 % against the detector pair's 38 %. The whole detector pair silent would cut the variance at out to 0.62 of itself, 2.1 dB of SNR and, with the detector's square law, about 1.0 dB of sensitivity, so -56 dBm cannot come from the detector pair alone at its present current. The bias block gives 0.16 % and the comparator nothing. The filter rppd shows its thermal noise, and a lone rppd and a lone rhigh in the deck give 1.00 of 4kT each. The rppd's flicker noise is zero, since no DC current flows in it.
+
+KLU and .noise
+   ngspice refuses .noise under ``option klu`` with "Noise simulation is not (yet) supported" and aborts the analysis, so a deck that selected KLU would lose its noise figures. The runs here use Sparse 1.3 by default, so the ``detector`` bench's noise figure stands, and bench/noise.sp selects ``option sparse`` itself, as model_leaves.sp does.
+
+The filter resistor shunted the sense node
+   det is at RF ground through C1, so the 23.5 kohm filter rppd loaded the sense node at the carrier. At 35.7 kohm (l = 70 um, both sides) the ``detector`` step at -50 dBm at tt went from 0.676 to 0.730 mV, and the model bench's step at tt from 0.708 to 0.740 mV. det_resistance is 136.9 to 142.9 kohm over the corners against its 150 kohm limit (``signoff run signoff/detector_pair.toml`` on the pair as built), and ``band`` gives 197.3 kHz at tt and 156.6 kHz at slow_cold. The resistor cannot grow further without the row, and the band at slow_cold, giving way.
+
+The sense bus spread the carrier's load over 82 um
+   The source's three drain columns sat 40.8 um apart with 20 um fingers, and the metal3 bus that joins them carries about 31 aF/um of fringe to the substrate on each edge, by the kit's extraction rules, so the sense node had 7.9 fF to vss, 1.7 fF to vdd and 1.5 fF to ibias_det of wiring. With 0.5u/10u fingers in the sources and the mirror (the same W/L) the bus is 41.7 um and these are 6.3, 1.1 and 1.1 fF. The ``detector`` step at tt went from 0.730 to 0.812 mV. The sources' flicker noise rises from 3 % to 13 % of their own noise, and their shares at out from 3.0 % to 3.3 % each. Their matching, scaled by area, goes from about 0.35 % to about 0.7 %. The static supply current at the operating point of ``detector`` rose by 4.5 nA, about 5 nW. ``rx_typ`` at tt outside CI decoded the pattern without error at 3.625 uW, a 40.6 mV swing and an S11 of -18.2 dB, but that run had the larger replica diode of the next note and was not repeated on the pair as built.
+
+Short PMOS fingers broke M2.d
+   The metal2 on a 0.5 um source or drain column is 0.2 by 0.44 um, under the 0.144 um^2 minimum area, and DRC failed on all 16 columns. Each column is widened to 0.8 um across its middle, 0.215 um clear of the gate pads above and below.
+
+A larger replica diode broke the pair's symmetry
+   The replica diode gets no carrier, so its gate area costs no step. We tried four 4u/1.2u fingers there, sixteen times the signal diode's area at the same W/L. Its share at out fell from 14.8 % to 4.7 %, the noise at out from 3659 to 3457 uV rms (``make noise`` at tt), and the model bench at tt outside CI gave -55.14 dBm, and -55.73 dBm together with the two changes above. The longer channel, however, put rep 75 mV below det at tt (0.145 against 0.220 V, ``detector``). In a scratch run of the receiver at tt with a single 16u/1.2u replica, vdd reached det minus rep with 4.7e-4 V/V at 1 kHz instead of 2.2e-6, about 200 times more. The replica is there so that supply and bias drift reach both inputs alike, so we dropped the change, and the replica diode is again the signal diode's 4u/0.3u, drawn as its mirror image. A stack of four 16u/0.3u devices had kept rep within 23 mV but gained nothing (3470 against 3456 uV rms at out, scratch). The four-finger layout had also failed pSD.j at the bottom ends of its gates, in the generator's own ring, when drawn with ``botc 0``.
+
+The detector pair as built
+   Both sides have the 4u/0.3u diode, the 70 um filter rppd and the six 0.5u/10u source fingers, and the layout is mirror symmetric again. Both sense nodes extract with 7.53 fF of wiring to vss (on the signal side 1.22 fF of it to rf), 1.10 fF to vdd and 1.06 fF to ibias_det. ``signoff run signoff/detector_pair.toml`` ends SIGNOFF PASS. The figures below are at tt, with the detector pair, the amplifier and the comparator extracted and the bias block from its schematic. The pair as built was run outside CI, each bench into the folder under build/ that the table names. The first column is the same bench outside CI on the sources of 28f2bdb for the detector and noise rows, and the CI run of e68cc1a, whose circuits 28f2bdb keeps, for the model rows.
+
+   ===================================  ==========  ========  =======  =========================
+   figure                               28f2bdb     as built  unit     bench and run
+   ===================================  ==========  ========  =======  =========================
+   det and rep at rest                  0.2201      0.2203    V        detector, detector_a4
+   step at -50 dBm                      0.673       0.812     mV       detector, detector_a4
+   det minus rep at 10 kHz              152         155       nV/rtHz  detector, detector_a4
+   det minus rep over the band          47.2        48.0      uV rms   noise, noise_a4
+   out over the band                    3659        3664      uV rms   noise, noise_a4
+   model step at -50 dBm                0.708       0.814     mV       model, model_attempt4
+   model noise at out                   3.66        3.66      mV rms   model, model_attempt4
+   model swing against the transistors  0.039       0.060     dB       model, model_attempt4
+   sensitivity at 10 dB SNR             -54.90      -55.49    dBm      model, model_attempt4
+   ===================================  ==========  ========  =======  =========================
+
+   The stretch row's -55 dBm is met by 0.49 dB. The gain is all in the step, since the noise at out is where it was. det and rep rest within 0.3 mV of 28f2bdb, so bench/guesses.inc and bench/receiver_guesses.inc stand. ``band`` at the three corners gives band_high 156.6 kHz at slow_cold and band_low 598.9 Hz at fast_hot (band_a4).
 
 Amplifier
 ---------

@@ -21,7 +21,7 @@ The pins with their legal levels, the operating conditions, every row's result p
 
 The table below is written by `tools/results.tcl` from the spec/values.csv of the CI run named under it, one line a row and view. The view "extracted core" is a run with the detector pair, the amplifier and the comparator simulated from their extracted netlists (C only, fingers joined) and the bias block from its schematic, which signoff's values.csv calls "schematic". The view "model" is the real-number model, with its parameters taken from such runs at the same corner. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives).
 
-Sensitivity is an estimate. ngspice devices are silent in transient, so the model bench integrates the .noise output density over the measured band and finds the input power at which the model's noise-free swing reaches 10 dB of SNR. The stretch row's -55 dBm is missed by 0.1 dB and stands in signoff/pending.
+Sensitivity is an estimate. ngspice devices are silent in transient, so the model bench integrates the .noise output density over the measured band and finds the input power at which the model's noise-free swing reaches 10 dB of SNR. The table's stretch row predates the detector changes in doc/design_notes.rst, after which the model bench at tt outside CI gives -55.49 dBm against the stretch row's -55 dBm.
 
 <!-- RESULTS: written by tools/results.tcl -->
 | row | limit | unit | view | tt | slow_cold | fast_hot |
@@ -85,6 +85,7 @@ Runs outside CI, whose results are recorded in doc/:
 | `make fault-model` | the model bench at tt on the project and on a copy with the detector bias slip | doc/ber.rst |
 | `make plots` | band and startup at the three corners, and the curves doc/band.png and doc/startup.png | doc/datasheet.rst |
 | `make guesses` | the operating point at the three corners, rewriting bench/guesses.inc and bench/receiver_guesses.inc | after a change that moves the operating point |
+| `make noise` | .noise of the receiver with the carrier off at one corner (CORNER, tt by default), each device's density at det and at out and its share of the band's variance | doc/design_notes.rst |
 | `make pictures` | the layout pictures in doc/ | |
 
 ## Tools
@@ -101,7 +102,7 @@ It also needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT` (PSP 103 through
 | layout/ | one Magic script a drawn block, and the GDS and picture helpers |
 | bench/ | plain ngspice decks, one a bench, and the includes they share |
 | model/ | the real-number SystemVerilog model, one module a block, the top denvo_rx and its self-checking testbench |
-| tools/ | measure.tcl (bit reading, swing, rest levels, band edges, loop gain, start-up, trip level, the operating-point check), trim.tcl (the trim search), model_bench.tcl (the model bench) with characterise.tcl and characterise_measure.tcl (its transistor runs), sensitivity.tcl (noise integration, SNR and the sensitivity solve), model.tcl (building and running the model), ber.tcl and fault_model.tcl (the runs outside CI), guesses.tcl (the operating-point guesses), results.tcl and parameters.tcl (the generated tables) and plot.tcl (the curves) |
+| tools/ | measure.tcl (bit reading, swing, rest levels, band edges, loop gain, start-up, trip level, the operating-point check), trim.tcl (the trim search), model_bench.tcl (the model bench) with characterise.tcl and characterise_measure.tcl (its transistor runs), sensitivity.tcl (noise integration, SNR and the sensitivity solve), model.tcl (building and running the model), ber.tcl, fault_model.tcl and noise_table.tcl (the runs outside CI), guesses.tcl (the operating-point guesses), results.tcl and parameters.tcl (the generated tables) and plot.tcl (the curves) |
 | tests/ | tcltest suites, their cases and the planted faults |
 | signoff/ | the locked limits, the configurations and the pending list |
 | extra/ | the configuration of the runs outside CI |
