@@ -133,10 +133,10 @@ The drawn core was read again against the plan's next step, strong inputs and ma
      - ``make overload`` runs the short frame at -10 dBm at tt. The datasheet gives the largest input decoded at each corner, the -10 dBm run and the supply power with a strong carrier, each with its run.
      - ``make overload`` and ``rx_strong``, doc/crossings.rst.
    * - D3
-     - D3_FAILING
+     - Two time-step stalls were cured by integration settings, not by their cause: the receiver's 2 ns step limit, trap with trtol=1 in threshold and powerup, and the schematic comparator bench, which still stops at fast_hot on a time step too small at the bias block's bias_n during its trim sweep.
      - medium
-     - D3_FIX
-     - D3_COVER
+     - Not fixed in this step. The search for the node and the event was started and not finished, so the settings stay, each with the reason in its deck.
+     - Open. The schematic line of comparator_fall at fast_hot stays missing in the datasheet.
    * - D4
      - Untrimmed parts at the threshold's 3-sigma ends fail in noise, and the datasheet gave no way to trim.
      - medium
