@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] sensitivity.tcl]
+source [file join [file dirname [file normalize [info script]]] .. model bench sensitivity.tcl]
 
 namespace eval noise {
     namespace export *
