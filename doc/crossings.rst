@@ -129,10 +129,91 @@ Failures met
 - The comparator bench stopped on a time step too small in the bias block's ``bias_n`` as data rose during the trim-code sweep, at fast_hot_low in a first run and at slow_cold_bcs in the second. That sweep ran with a 0.2 us step. With 0.1 us both corners run through, and the sweep's trip at the default code equals the 50 ns run's to 0.01 mV at both.
 - The same bench read data as held at 1.08 V during reset at fast_hot_low. Its window ran to 1 ms, but rst is released at 986 us there, and the bench's input sits above ref at that time by design. The window now ends at the release of rst, and data stays at 9.1 mV until then.
 
-Largest input
+Strong inputs
 -------------
 
-``make strong`` runs the receiver pattern at tt at the largest input that we show decoding. The runs below share the chain of the sign-off runs. The -30 dBm run is ``make strong`` as it first stood, and the -36 and -40 dBm runs are copies of its deck with only the input power changed. ``make strong`` at -40 dBm, run afterwards, gave the same figures as the copy.
+These runs are of the short frame (one idle bit, 1, 1, 0, one idle bit), read as the receiver benches read bits, on the extracted core with the detector pair of commit 28f2bdb, which is the pair as built. ``rx_strong`` and ``make overload`` are the decks of commit f980b70. The -30 and -40 dBm runs are scratch copies of ``rx_strong``'s deck with only the input power changed. The crossing corners are ``make crossings-strong``. The sign-off's own corners of ``rx_strong`` are in the CI run that the README names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - available power
+     - corner
+     - bits read for 110
+     - bit errors
+     - swing at out
+     - supply power
+     - out against vref after the frame
+   * - -40 dBm
+     - tt
+     - 110
+     - 0
+     - 339.9 mV
+     - 3.77 uW
+     - 2.5 mV
+   * - -40 dBm
+     - slow_cold
+     - 111
+     - 1
+     - 377.2 mV
+     - 2.51 uW
+     - 1.6 mV
+   * - -30 dBm
+     - tt
+     - 111
+     - 1
+     - 677.6 mV
+     - 1.92 uW
+     - 2.9 mV
+   * - -30 dBm
+     - slow_cold
+     - 111
+     - 1
+     - 577.5 mV
+     - 1.27 uW
+     - 2.2 mV
+   * - -20 dBm
+     - tt
+     - 111
+     - 2
+     - 726.7 mV
+     - 4.69 uW
+     - 15.0 mV
+   * - -20 dBm
+     - fast_hot_low
+     - 110
+     - 0
+     - 605.5 mV
+     - 4.99 uW
+     - -67.5 mV
+   * - -20 dBm
+     - slow_cold_bcs
+     - 111
+     - 2
+     - 578.7 mV
+     - 3.79 uW
+     - 17.7 mV
+   * - -20 dBm
+     - fast_hot_wcs
+     - 110
+     - 0
+     - 864.2 mV
+     - 5.91 uW
+     - -67.9 mV
+   * - -10 dBm
+     - tt
+     - 111
+     - 2
+     - 726.7 mV
+     - 2.92 uW
+     - 26.9 mV
+
+The frame's two 1 bits keep the carrier on for 16 us, and the 0 after them reads high from -30 dBm at tt and from -40 dBm at slow_cold (doc/design_notes.rst, "What holds data high after a strong 1"). The six-bit pattern, whose 1 bits also include a pair, decoded at -40 dBm at tt and at -44 dBm at slow_cold (``rx_corners``). At the fast corners the frame decodes at -20 dBm, but out ends the frame 68 mV below vref, where it holds the next weak 1 bit down until the pseudo-resistors bring it back. At -10 dBm the macro keeps running and data follows the carrier, but out stands 27 mV above vref, above the rising trip, at the end of the run, so data stays high. We did not follow that run further.
+
+The pattern at tt
+-----------------
+
+Before the short frame, ``make strong`` ran the six-bit pattern at tt. The -30 dBm run is ``make strong`` as it first stood, and the -36 and -40 dBm runs are copies of its deck with only the input power changed.
 
 .. list-table::
    :header-rows: 1
@@ -158,4 +239,3 @@ Largest input
      - 339.9 mV
      - 3.77 uW
 
-Above -40 dBm the swing nears the output's limit of about 690 mV above vref, and the 0 bit after each 1 reads high (doc/design_notes.rst, "Strong inputs stretch the 1 bits"). ``rx_strong`` now runs at -40 dBm.

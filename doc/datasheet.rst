@@ -32,7 +32,7 @@ Pins
    * - rf
      - input
      - RF after the board's series inductor, DC blocked inside
-     - 2.45 GHz carrier, keyed on and off; decoded from the sensitivity below up to -40 dBm of available power; by our estimate the sense node reaches 1.2 V peak near -10 dBm, the most it is meant to survive
+     - 2.45 GHz carrier, keyed on and off; decoded from the sensitivity below up to the largest input in the table under Results; the short frame at -10 dBm runs through at tt, but data stays high after it (doc/crossings.rst)
    * - data
      - output
      - CMOS bit, high while the carrier is on, held low while the macro is in reset
@@ -351,9 +351,15 @@ These figures are reported and bound by no row. Each names its run. The chain ru
    * - band, loop, startup and comparator rows at the four crossing corners
      - met
      - ``make crossings``, doc/crossings.rst
-   * - largest input decoded at tt
-     - -40 dBm (2 bit errors at -36 dBm)
-     - ``make strong`` and copies of its deck, doc/crossings.rst
+   * - largest input decoded, short frame of two 1 bits and a 0
+     - -40 dBm at tt (one error at -30 dBm), under -40 dBm at slow_cold (one error at -40 dBm), -20 dBm at fast_hot_low and fast_hot_wcs; the six-bit pattern decodes at -44 dBm at every corner
+     - ``rx_strong``, ``make crossings-strong`` and copies of its deck, ``rx_corners``, doc/crossings.rst
+   * - the short frame at -10 dBm, tt
+     - runs through, 2 bit errors, out 27 mV above vref at the end, 2.92 uW
+     - ``make overload``, doc/crossings.rst
+   * - supply power on the short frame at -20 dBm
+     - 3.79 to 5.91 uW over the crossing corners
+     - ``make crossings-strong``, doc/crossings.rst
    * - bit-error rate of the model at tt
      - below 1e-3 from -51 dBm
      - ``make ber``, doc/ber.rst

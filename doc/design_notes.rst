@@ -68,10 +68,10 @@ KLU and .noise
    ngspice refuses .noise under ``option klu`` with "Noise simulation is not (yet) supported" and aborts the analysis, so a deck that selected KLU would lose its noise figures. The runs here use Sparse 1.3 by default, so the ``detector`` bench's noise figure stands, and bench/noise.sp selects ``option sparse`` itself, as model_leaves.sp does.
 
 The filter resistor shunted the sense node
-   det is at RF ground through C1, so the 23.5 kohm filter rppd loaded the sense node at the carrier. At 35.7 kohm (l = 70 um, both sides) the ``detector`` step at -50 dBm at tt went from 0.676 to 0.730 mV, and the model bench's step at tt from 0.708 to 0.740 mV. det_resistance is 136.9 to 142.9 kohm over the corners against its 150 kohm limit (``signoff run signoff/detector_pair.toml`` on the pair as built), and ``band`` gives 197.3 kHz at tt and 156.6 kHz at slow_cold. The resistor cannot grow further without the row, and the band at slow_cold, giving way.
+   det is at RF ground through C1, so the 23.5 kohm filter rppd loaded the sense node at the carrier. At 35.7 kohm (l = 70 um, both sides) the ``detector`` step at -50 dBm at tt went from 0.676 to 0.730 mV, and the model bench's step at tt from 0.708 to 0.740 mV. det_resistance is 136.9 to 142.9 kohm over the corners against its 150 kohm limit (``signoff run signoff/detector_pair.toml`` on the stretch pair below), and ``band`` gives 197.3 kHz at tt and 156.6 kHz at slow_cold. The resistor cannot grow further without the row, and the band at slow_cold, giving way.
 
 The sense bus spread the carrier's load over 82 um
-   The source's three drain columns sat 40.8 um apart with 20 um fingers, and the metal3 bus that joins them carries about 31 aF/um of fringe to the substrate on each edge, by the kit's extraction rules, so the sense node had 7.9 fF to vss, 1.7 fF to vdd and 1.5 fF to ibias_det of wiring. With 0.5u/10u fingers in the sources and the mirror (the same W/L) the bus is 41.7 um and these are 6.3, 1.1 and 1.1 fF. The ``detector`` step at tt went from 0.730 to 0.812 mV. The sources' flicker noise rises from 3 % to 13 % of their own noise, and their shares at out from 3.0 % to 3.3 % each. Their matching, scaled by area, goes from about 0.35 % to about 0.7 %. The static supply current at the operating point of ``detector`` rose by 4.5 nA, about 5 nW. ``rx_typ`` at tt outside CI decoded the pattern without error at 3.625 uW, a 40.6 mV swing and an S11 of -18.2 dB, but that run had the larger replica diode of the next note and was not repeated on the pair as built.
+   The source's three drain columns sat 40.8 um apart with 20 um fingers, and the metal3 bus that joins them carries about 31 aF/um of fringe to the substrate on each edge, by the kit's extraction rules, so the sense node had 7.9 fF to vss, 1.7 fF to vdd and 1.5 fF to ibias_det of wiring. With 0.5u/10u fingers in the sources and the mirror (the same W/L) the bus is 41.7 um and these are 6.3, 1.1 and 1.1 fF. The ``detector`` step at tt went from 0.730 to 0.812 mV. The sources' flicker noise rises from 3 % to 13 % of their own noise, and their shares at out from 3.0 % to 3.3 % each. Their matching, scaled by area, goes from about 0.35 % to about 0.7 %. The static supply current at the operating point of ``detector`` rose by 4.5 nA, about 5 nW. ``rx_typ`` at tt outside CI decoded the pattern without error at 3.625 uW, a 40.6 mV swing and an S11 of -18.2 dB, but that run had the larger replica diode of the next note and was not repeated on the stretch pair.
 
 Short PMOS fingers broke M2.d
    The metal2 on a 0.5 um source or drain column is 0.2 by 0.44 um, under the 0.144 um^2 minimum area, and DRC failed on all 16 columns. Each column is widened to 0.8 um across its middle, 0.215 um clear of the gate pads above and below.
@@ -79,11 +79,11 @@ Short PMOS fingers broke M2.d
 A larger replica diode broke the pair's symmetry
    The replica diode gets no carrier, so its gate area costs no step. We tried four 4u/1.2u fingers there, sixteen times the signal diode's area at the same W/L. Its share at out fell from 14.8 % to 4.7 %, the noise at out from 3659 to 3457 uV rms (``make noise`` at tt), and the model bench at tt outside CI gave -55.14 dBm, and -55.73 dBm together with the two changes above. The longer channel, however, put rep 75 mV below det at tt (0.145 against 0.220 V, ``detector``). In a scratch run of the receiver at tt with a single 16u/1.2u replica, vdd reached det minus rep with 4.7e-4 V/V at 1 kHz instead of 2.2e-6, about 200 times more. The replica is there so that supply and bias drift reach both inputs alike, so we dropped the change, and the replica diode is again the signal diode's 4u/0.3u, drawn as its mirror image. A stack of four 16u/0.3u devices had kept rep within 23 mV but gained nothing (3470 against 3456 uV rms at out, scratch). The four-finger layout had also failed pSD.j at the bottom ends of its gates, in the generator's own ring, when drawn with ``botc 0``.
 
-The detector pair as built
-   Both sides have the 4u/0.3u diode, the 70 um filter rppd and the six 0.5u/10u source fingers, and the layout is mirror symmetric again. Both sense nodes extract with 7.53 fF of wiring to vss (on the signal side 1.22 fF of it to rf), 1.10 fF to vdd and 1.06 fF to ibias_det. ``signoff run signoff/detector_pair.toml`` ends SIGNOFF PASS. The figures below are at tt, with the detector pair, the amplifier and the comparator extracted and the bias block from its schematic. The pair as built was run outside CI, each bench into the folder under build/ that the table names. The first column is the same bench outside CI on the sources of 28f2bdb for the detector and noise rows, and the CI run of e68cc1a, whose circuits 28f2bdb keeps, for the model rows.
+The stretch pair
+   The pair that we built for the stretch row has on both sides the 4u/0.3u diode, the 70 um filter rppd and the six 0.5u/10u source fingers, and the layout is mirror symmetric again. Both sense nodes extract with 7.53 fF of wiring to vss (on the signal side 1.22 fF of it to rf), 1.10 fF to vdd and 1.06 fF to ibias_det. ``signoff run signoff/detector_pair.toml`` ends SIGNOFF PASS. The figures below are at tt, with the detector pair, the amplifier and the comparator extracted and the bias block from its schematic. The stretch pair was run outside CI, each bench into the folder under build/ that the table names. The first column is the same bench outside CI on the sources of 28f2bdb for the detector and noise rows, and the CI run of e68cc1a, whose circuits 28f2bdb keeps, for the model rows.
 
    ===================================  ==========  ========  =======  =========================
-   figure                               28f2bdb     as built  unit     bench and run
+   figure                               28f2bdb     stretch   unit     bench and run
    ===================================  ==========  ========  =======  =========================
    det and rep at rest                  0.2201      0.2203    V        detector, detector_a4
    step at -50 dBm                      0.673       0.812     mV       detector, detector_a4
@@ -96,7 +96,12 @@ The detector pair as built
    sensitivity at 10 dB SNR             -54.90      -55.49    dBm      model, model_attempt4
    ===================================  ==========  ========  =======  =========================
 
-   The stretch row's -55 dBm is met by 0.49 dB. The gain is all in the step, since the noise at out is where it was. det and rep rest within 0.3 mV of 28f2bdb, so bench/guesses.inc and bench/receiver_guesses.inc stand. ``band`` at the three corners gives band_high 156.6 kHz at slow_cold and band_low 598.9 Hz at fast_hot (band_a4).
+   On the model bench the stretch row's -55 dBm is met by 0.49 dB. The gain is all in the step, since the noise at out is where it was. det and rep rest within 0.3 mV of 28f2bdb, so bench/guesses.inc and bench/receiver_guesses.inc stand. ``band`` at the three corners gives band_high 156.6 kHz at slow_cold and band_low 598.9 Hz at fast_hot (band_a4).
+
+The stretch pair stretched the 1 bits at slow_cold
+   The CI run of 5ab0e93, the first on the stretch pair, failed two rows that had held on the pair of 28f2bdb. ``rx_corners`` at slow_cold read 101110 for 101100 at -44 dBm, with a swing of 183.6 mV. Data rose 0.8 us after the carrier started and fell 4.8 us after it ended, at both 1 bits, so each 1 was stretched by half a bit. After the fourth bit data fell at the very point where the bit reader samples the fifth, and that 0 read high. At tt and fast_hot the same falls came 3.6 and 2.7 us after the carrier. This is the stretch of "Strong inputs stretch the 1 bits" at the weakest input where it reaches the sample. The step is about 20 % larger, so the swing at the same input is larger and out takes longer to come down to the falling trip. In the same run ``powerup`` at fast_hot stopped on a time step too small at rf, 1.51 ms into its run, the stall of "The release of rst stopped the power-up run" in a new place.
+
+   We put the pair of 28f2bdb back, netlist and layout. On it, outside CI, ``rx_corners`` at slow_cold reads 101100 with a swing of 161.3 mV, and data falls 4.7 us after the carrier of the fourth bit, 0.1 us before the sample (build/revert/rx_corners_slow_cold), and ``powerup`` at fast_hot runs through and settles within 1.11 mV (build/revert/powerup_fast_hot). The stretch row stays in signoff/pending at that pair's -54.90 dBm. That margin is thin, and a larger step can come in only with a faster return after a 1 bit, which is D1 in doc/design_review.rst.
 
 Amplifier
 ---------

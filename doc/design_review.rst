@@ -125,7 +125,7 @@ The drawn core was read again against the plan's next step, strong inputs and ma
    * - D1
      - The range is 10 dB. At -30 dBm out rails about 690 mV above vref and data falls 4.6 us after the carrier, so the 0 bit after a 1 reads high.
      - high
-     - The mechanism is in doc/design_notes.rst ("What holds data high after a strong 1"): out's return from the rail at the band's own pole, the comparator's starved first stage, and charge left in the minus pseudo-resistor's middle nodes. Three scratch fixes (a drain_ref clamp, then clamps on out at about 410 and 140 mV) left data high 4.9 to 5.2 us after an 8 us bit at -20 dBm at tt, against about 4.1 us allowed, so none was built.
+     - The mechanism is in doc/design_notes.rst ("What holds data high after a strong 1"): out's return from the rail at the band's own pole, the comparator's starved first stage, and charge left in the minus pseudo-resistor's middle nodes. Three scratch fixes (a drain_ref clamp, then clamps on out at about 410 and 140 mV) left data high 4.9 to 5.2 us after an 8 us bit at -20 dBm at tt, against about 4.1 us allowed, so none was built. The same stretch leaves decode_corners 0.1 us of margin at -44 dBm at slow_cold, and it turned back a detector pair with a 20 % larger step (doc/design_notes.rst, "The stretch pair stretched the 1 bits at slow_cold").
      - ``rx_strong`` (the short frame at -20 dBm) at every corner, project row decode_strong, listed in signoff/pending as out of reach; the frame at the crossings and at -30 and -40 dBm in doc/crossings.rst.
    * - D2
      - The datasheet's survival level at -10 dBm was an estimate.

@@ -2,20 +2,11 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # Via2 on a source or drain pad, with a metal3 stub from y1 to y2
 proc tap {x y1 y2} {
-    rect via2 [expr {$x - 0.1}] -0.145 [expr {$x + 0.1}] 0.145
+    rect via2 [expr {$x - 0.1}] -0.35 [expr {$x + 0.1}] 0.35
     rect metal3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
 }
 
-# Metal2 on a 0.5 um column stays under the minimum area of M2.d, so each one
-# is widened across its middle, clear of the gate pads above and below
-proc widen {x} {
-    rect metal2 [expr {$x - 0.4}] -0.11 [expr {$x + 0.4}] 0.11
-}
-
-# The generator puts a PMOS's source and drain columns one pitch apart
-set pmos_finger {w 0.5 l 10 guard 1}
-set pitch 10.38
-set filter_length 70
+set pmos_finger {w 1 l 20 guard 1}
 
 load detector_pair
 box values 0 0 0 0
@@ -25,14 +16,12 @@ place xmirror_in sg13_lv_pmos 0 0 [concat $pmos_finger nf 1]
 place xbypass cap_cmim 0 -16.8 {w 26 l 26}
 
 # drain up to the gate line, source up to the vdd rail
-tap [expr {-$pitch / 2}] -0.4 1.75
-rise [expr {-$pitch / 2}] 1.5 3
-tap [expr {$pitch / 2}] -0.4 2.8
-widen [expr {-$pitch / 2}]
-widen [expr {$pitch / 2}]
+tap -10.19 -0.4 1.75
+rise -10.19 1.5 3
+tap 10.19 -0.4 2.8
 
 # gate line to both sources, and ibias_det up to the bypass top plate
-rect metal2 -0.5 0.4 0.5 1.65
+rect metal2 -0.5 0.6 0.5 1.65
 rise 0 1.5 6
 rect metal6 -0.82 -4.6 0.82 2.32
 
@@ -40,9 +29,9 @@ rect metal6 -0.82 -4.6 0.82 2.32
 rect nwell -135.61 -1.55 135.61 1.55
 rect metal3 -135.3 2.2 135.3 2.8
 foreach x {-5 5} {
-    rect metal1 [expr {$x - 0.15}] 0.8 [expr {$x + 0.15}] 2.3
+    rect metal1 [expr {$x - 0.15}] 1.1 [expr {$x + 0.15}] 2.3
     stack $x 2.5 1 3
-    rect metal1 [expr {$x - 0.15}] -1.7 [expr {$x + 0.15}] -0.8
+    rect metal1 [expr {$x - 0.15}] -1.7 [expr {$x + 0.15}] -1.05
     stack $x -1.9 1 5
     rect metal5 [expr {$x - 0.4}] -3.3 [expr {$x + 0.4}] -1.5
 }
@@ -57,36 +46,30 @@ rect metal1 -135.3 -32.0 135.3 -31.0
 proc detector {side output} {
     set s [expr {$side eq "signal" ? 1 : -1}]
     set flip [expr {$s > 0 ? "0" : "h"}]
-    global pmos_finger pitch
+    global pmos_finger
 
     # PMOS source, six fingers
-    set xs [expr {$s * 53.5}]
+    set xs [expr {$s * 73.5}]
     place xsource_$side sg13_lv_pmos $xs 0 [concat $pmos_finger nf 6] $flip
-    rect metal2 0 1.35 [expr {$xs + $s * (2.5 * $pitch + 0.5)}] 1.65
-    foreach k {-2.5 -1.5 -0.5 0.5 1.5 2.5} {
-        set x [expr {$xs + $s * $k * $pitch}]
-        rect metal2 [expr {$x - 0.5}] 0.4 [expr {$x + 0.5}] 1.65
+    rect metal2 0 1.35 [expr {$s * 124.95}] 1.65
+    foreach dx {-50.95 -30.57 -10.19 10.19 30.57 50.95} {
+        set x [expr {$xs + $s * $dx}]
+        rect metal2 [expr {$x - 0.5}] 0.6 [expr {$x + 0.5}] 1.65
     }
-    foreach k {-3 -1 1 3} {
-        tap [expr {$xs + $s * $k * $pitch}] -0.4 2.8
+    foreach dx {-61.14 -20.38 20.38 61.14} {
+        tap [expr {$xs + $s * $dx}] -0.4 2.8
     }
-    foreach k {-3 -2 -1 0 1 2 3} {
-        widen [expr {$xs + $s * $k * $pitch}]
-    }
-    rect metal1 [expr {$xs - 0.15}] 0.8 [expr {$xs + 0.15}] 2.3
+    rect metal1 [expr {$xs - 0.15}] 1.1 [expr {$xs + 0.15}] 2.3
     stack $xs 2.5 1 3
 
     # sense bus under the source
-    # Its fringe to the substrate is most of the sense node's wiring, which
-    # divides the carrier against the coupling MIM, so the fingers are short.
-    set span [expr {2 * $pitch}]
-    rect metal3 [expr {$xs - $s * ($span + 0.1)}] -2.75 [expr {$xs + $s * ($span + 0.1)}] -2.45
-    foreach k {-2 0 2} {
-        tap [expr {$xs + $s * $k * $pitch}] -2.75 0.2
+    rect metal3 [expr {$xs - $s * 40.86}] -2.75 [expr {$xs + $s * 40.86}] -2.45
+    foreach dx {-40.76 0 40.76} {
+        tap [expr {$xs + $s * $dx}] -2.75 0.4
     }
 
     # coupling capacitor, top plate on sense
-    set xc [expr {$xs - $s * $span}]
+    set xc [expr {$xs - $s * 40.76}]
     place xcouple_$side cap_cmim $xc -10.4 {w 12 l 12}
     stack $xc -2.6 3 6
     rect metal6 [expr {$xc - 0.82}] -5.2 [expr {$xc + 0.82}] -1.78
@@ -112,18 +95,17 @@ proc detector {side output} {
     rect metal1 [expr {$xd - 0.5}] -31.5 [expr {$xd + 0.5}] -8.65
 
     # filter resistor, sense end toward the axis
-    set reach [expr {$::filter_length / 2.0}]
-    set xr [expr {$xd + $s * (2.64 + $reach)}]
-    place xfilter_res_$side rppd $xr -4.3 [list w 0.5 l $::filter_length bar 0] 90
-    rect metal2 [expr {$xr - $s * ($reach + 0.39)}] -4.3 [expr {$xr - $s * ($reach + 0.09)}] -2.75
-    rise [expr {$xr - $s * ($reach + 0.24)}] -2.6 3
+    set xr [expr {$xd + $s * 25.14}]
+    place xfilter_res_$side rppd $xr -4.3 {w 0.5 l 45 bar 0} 90
+    rect metal2 [expr {$xr - $s * 22.89}] -4.3 [expr {$xr - $s * 22.59}] -2.75
+    rise [expr {$xr - $s * 22.74}] -2.6 3
 
     # filter capacitor, top plate on the output
-    set xf [expr {$xr + $s * ($reach + 8.46)}]
+    set xf [expr {$xr + $s * 30.96}]
     place xfilter_cap_$side cap_cmim $xf -7.4 {w 6 l 6}
-    rect metal2 [expr {$xr + $s * ($reach + 0.06)}] -4.45 [expr {$xr + $s * ($reach + 3.11)}] -4.15
-    rise [expr {$xr + $s * ($reach + 2.86)}] -4.3 6
-    rect metal6 [expr {$xr + $s * ($reach + 2.04)}] -5.5 [expr {$xf - $s * 1.1}] -3.48
+    rect metal2 [expr {$xr + $s * 22.56}] -4.45 [expr {$xr + $s * 25.61}] -4.15
+    rise [expr {$xr + $s * 25.36}] -4.3 6
+    rect metal6 [expr {$xr + $s * 24.54}] -5.5 [expr {$xf - $s * 1.1}] -3.48
     rect metal6 [expr {$xf - 0.82}] -32.0 [expr {$xf + 0.82}] -9.0
     rect metal5 [expr {$xf + $s * 1.8}] -32.0 [expr {$xf + $s * 3.4}] -10.9
     stack [expr {$xf + $s * 2.6}] -31.5 1 5

@@ -21,7 +21,7 @@ The pins with their legal levels, the operating conditions, every row's result p
 
 The table below is written by `tools/results.tcl` from the spec/values.csv of the CI run named under it, one line a row and view. The view "extracted core" is a run with the detector pair, the amplifier and the comparator simulated from their extracted netlists (C only, fingers joined) and the bias block from its schematic, which signoff's values.csv calls "schematic". The view "model" is the real-number model, with its parameters taken from such runs at the same corner. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives).
 
-Sensitivity is an estimate. ngspice devices are silent in transient, so the model bench integrates the .noise output density over the measured band and finds the input power at which the model's noise-free swing reaches 10 dB of SNR. The table's stretch row predates the detector changes in doc/design_notes.rst, after which the model bench at tt outside CI gives -55.49 dBm against the stretch row's -55 dBm.
+Sensitivity is an estimate. ngspice devices are silent in transient, so the model bench integrates the .noise output density over the measured band and finds the input power at which the model's noise-free swing reaches 10 dB of SNR. The stretch row's -55 dBm is missed by 0.1 dB and stands in signoff/pending. A detector pair that met it on the model bench stretched the 1 bits past decode_corners at slow_cold and was taken back (doc/design_notes.rst).
 
 <!-- RESULTS: written by tools/results.tcl -->
 | row | limit | unit | view | tt | slow_cold | fast_hot |
