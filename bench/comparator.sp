@@ -31,6 +31,13 @@ vin in ref pwl(0 60m {start-100u} 60m {start-95u} 0 {start+50u} 0 {start+250u} 4
 xdut in ref rst trim0 trim1 trim2 ibias data vdd_comparator 0 comparator
 cdata data 0 10f
 
+* STEP CONTROL
+* The kit's PSP model has no Newton limiting. A long step across data's edge sends the
+* iterates tens of volts off and then to NaN, every shorter retry starts from there, and
+* the run stops on a time step too small. trtol=1 keeps the step short at the edge. It is
+* set in the netlist because reset drops options set in the control block.
+.option trtol=1
+
 .control
 save v(data) v(in) v(ref) v(vdd) v(rst) i(vmeter)
 * windows at start plus 50, 250, 450, 500 and 536 us
@@ -45,8 +52,11 @@ tran 50n 3.03m uic
 let half = v(vdd)[length(time) - 1] / 2
 set half = "$&half"
 meas tran rst_release when v(rst)=$half fall=1
-* held low from the ramp to the release of rst, which comes before 1 ms at fast_hot_low
-meas tran held_data_v max v(data) from=10u to=$&rst_release
+* Held low from the ramp to the release of rst, which comes before 1 ms at fast_hot_low.
+* The window closes 1 us early, since the release time is passed on with six digits
+* and the rounding can reach into the rising edge of data that follows it.
+let held_end = rst_release - 1e-6
+meas tran held_data_v max v(data) from=10u to=$&held_end
 meas tran t_rise when v(data)=$half rise=1 from=$&ramp_start to=$&ramp_peak
 meas tran t_fall when v(data)=$half fall=1 from=$&ramp_peak to=$&ramp_end
 meas tran supply_a avg i(vmeter) from=2.54m to=2.548m
@@ -88,9 +98,8 @@ alterparam fall_step = 0
 
 * TRIM CODES
 * A 0.1 us step moves the trips by under 0.01 mV against 50 ns and keeps the deck
-* within its time limit at slow_cold. At 0.5 us the bias block's start-up stalled on
-* a too small timestep at slow_cold, and at 0.2 us the bias stalled as data rose at
-* slow_cold_bcs and fast_hot_low.
+* within its time limit at slow_cold. Under the default trtol, 0.5 us steps stopped
+* the sweep at slow_cold and 0.2 us steps at slow_cold_bcs and fast_hot_low.
 foreach code 0 1 2 3 4 5 6 7
   let bit0 = $code % 2
   let bit1 = floor($code / 2) % 2
