@@ -132,7 +132,7 @@ Failures met
 Strong inputs
 -------------
 
-These runs are of the short frame (one idle bit, 1, 1, 0, one idle bit), read as the receiver benches read bits, on the extracted core with the detector pair of commit 28f2bdb, which is the pair as built. ``rx_strong`` and ``make overload`` are the decks of commit f980b70. The -30 and -40 dBm runs are scratch copies of ``rx_strong``'s deck with only the input power changed. The crossing corners are ``make crossings-strong``. The sign-off's own corners of ``rx_strong`` are in the CI run that the README names.
+These runs are of the short frame (one idle bit, 1, 1, 0, one idle bit), read as the receiver benches read bits, on the extracted core with the detector pair of commit 28f2bdb, which is the pair as built. ``rx_strong`` and ``make overload`` are the decks of commit f980b70. The -30 and -40 dBm runs are scratch copies of ``rx_strong``'s deck with only the input power changed. The crossing corners are ``make crossings-strong``. The -20 dBm rows at slow_cold and fast_hot are ``rx_strong`` in the CI run of f58f200, and its tt run there gave the figures of the tt row below.
 
 .. list-table::
    :header-rows: 1
@@ -180,6 +180,20 @@ These runs are of the short frame (one idle bit, 1, 1, 0, one idle bit), read as
      - 4.69 uW
      - 15.0 mV
    * - -20 dBm
+     - slow_cold
+     - 111
+     - 2
+     - 606.0 mV
+     - 3.54 uW
+     - 11.4 mV
+   * - -20 dBm
+     - fast_hot
+     - 110
+     - 0
+     - 826.5 mV
+     - 6.58 uW
+     - -70.8 mV
+   * - -20 dBm
      - fast_hot_low
      - 110
      - 0
@@ -208,7 +222,7 @@ These runs are of the short frame (one idle bit, 1, 1, 0, one idle bit), read as
      - 2.92 uW
      - 26.9 mV
 
-The frame's two 1 bits keep the carrier on for 16 us, and the 0 after them reads high from -30 dBm at tt and from -40 dBm at slow_cold (doc/design_notes.rst, "What holds data high after a strong 1"). The six-bit pattern, whose 1 bits also include a pair, decoded at -40 dBm at tt and at -44 dBm at slow_cold (``rx_corners``). At the fast corners the frame decodes at -20 dBm, but out ends the frame 68 mV below vref, where it holds the next weak 1 bit down until the pseudo-resistors bring it back. At -10 dBm the macro keeps running and data follows the carrier, but out stands 27 mV above vref, above the rising trip, at the end of the run, so data stays high. We did not follow that run further.
+The frame's two 1 bits keep the carrier on for 16 us, and the 0 after them reads high from -30 dBm at tt and from -40 dBm at slow_cold (doc/design_notes.rst, "What holds data high after a strong 1"). The six-bit pattern, whose 1 bits also include a pair, decoded at -40 dBm at tt and at -44 dBm at slow_cold (``rx_corners``). At the fast corners the frame decodes at -20 dBm, but out ends the frame 68 to 71 mV below vref, where it holds the next weak 1 bit down until the pseudo-resistors bring it back. The supply power on the frame at -20 dBm, 4.69 uW at tt and 6.58 uW at fast_hot, lies above the power row's 4 uW, which the specification bounds on the -50 dBm pattern at tt. The schematic's run of the same frame gives 1.42, 0.20 and 3.36 uW at tt, slow_cold and fast_hot (the schematic run that the datasheet names under Results). We have not split the figure by block or found what makes the two views differ so much. At -10 dBm the macro keeps running and data follows the carrier, but out stands 27 mV above vref, above the rising trip, at the end of the run, so data stays high. We did not follow that run further.
 
 The pattern at tt
 -----------------

@@ -273,9 +273,16 @@ Sensitivity is an estimate, because ngspice devices are silent in transient. The
      - at most 1.0
      - us
      - extracted core
-     - 0.55
-     - 0.584
-     - 0.564
+     - 0.58
+     - 0.617
+     - 0.595
+   * - comparator_fall
+     - at most 1.0
+     - us
+     - schematic
+     - 0.266
+     - 0.249
+     - 0.288
    * - powerup_settled
      - at most 5
      - mV
@@ -290,6 +297,20 @@ Sensitivity is an estimate, because ngspice devices are silent in transient. The
      - 2.147
      - 1.654
      - 1.241
+   * - decode_strong
+     - at most 0
+     - bits
+     - extracted core
+     - 2
+     - 2
+     - 0
+   * - decode_strong
+     - at most 0
+     - bits
+     - schematic
+     - 0
+     - 1
+     - 0
    * - det_resistance
      - at least 100, at most 150
      - kohm
@@ -312,7 +333,7 @@ Sensitivity is an estimate, because ngspice devices are silent in transient. The
      - 17.27
      - 18.4
 
-From the views extracted core, extracted and model from `.ci/run` on a clean clone of commit e68cc1a (README.md), and the view schematic from `signoff sim signoff/denvo.toml rx_typ rx_corners band loop startup threshold trim powerup comparator --schematic` outside CI, on the sources of commit 1e98e1f, whose circuits and benches e68cc1a keeps. In that schematic run the comparator bench at fast_hot printed a fall delay of 0.28 us and then stopped in its trim-code sweep on a time step too small at the bias block's bias_n. signoff voids such a run and then records comparator_fall at no corner, so the schematic line is missing. The run logs give 0.26 us at tt and 0.244 us at slow_cold.
+From the views extracted core, extracted and model in `.ci/run` on a clean clone of commit f58f200 (README.md), and the view schematic from `signoff sim signoff/denvo.toml rx_typ rx_corners rx_strong band loop startup threshold trim powerup comparator --schematic -j 6` outside CI, on the sources of f58f200. The comparator bench now keeps its step short at data's edge, so its schematic run at fast_hot goes through the trim-code sweep, and comparator_fall has a schematic line at every corner.
 
 .. END OF RESULTS
 
@@ -352,14 +373,14 @@ These figures are reported and bound by no row. Each names its run. The chain ru
      - met
      - ``make crossings``, doc/crossings.rst
    * - largest input decoded, short frame of two 1 bits and a 0
-     - -40 dBm at tt (one error at -30 dBm), under -40 dBm at slow_cold (one error at -40 dBm), -20 dBm at fast_hot_low and fast_hot_wcs; the six-bit pattern decodes at -44 dBm at every corner
-     - ``rx_strong``, ``make crossings-strong`` and copies of its deck, ``rx_corners``, doc/crossings.rst
+     - -40 dBm at tt (one error at -30 dBm), under -40 dBm at slow_cold (one error at -40 dBm), -20 dBm at fast_hot, fast_hot_low and fast_hot_wcs; the six-bit pattern decodes at -44 dBm at every corner
+     - ``rx_strong`` in the CI run named under Results and at the crossings (``make crossings-strong``), copies of its deck at -30 and -40 dBm, ``rx_corners``, doc/crossings.rst
    * - the short frame at -10 dBm, tt
      - runs through, 2 bit errors, out 27 mV above vref at the end, 2.92 uW
      - ``make overload``, doc/crossings.rst
    * - supply power on the short frame at -20 dBm
-     - 3.79 to 5.91 uW over the crossing corners
-     - ``make crossings-strong``, doc/crossings.rst
+     - 4.69 uW at tt, 3.54 uW at slow_cold and 6.58 uW at fast_hot, 3.79 to 5.91 uW at the crossings; 1.42, 0.20 and 3.36 uW on the schematic
+     - ``rx_strong`` in the CI run named under Results, ``make crossings-strong``, the schematic run under Results, doc/crossings.rst
    * - bit-error rate of the model at tt
      - below 1e-3 from -51 dBm
      - ``make ber``, doc/ber.rst

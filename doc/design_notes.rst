@@ -248,9 +248,18 @@ The schematic comparator bench stalled at fast_hot
 
    A scratch trace of the voltages handed to the kit's PSP model showed that the last point before the stop had converged. Newton then failed on a 19 ns step. Its iterates swung around the hysteresis loop to 68 V at tail and -2.6 kV at second and then to NaN, since the model's Verilog-A source has no ``$limit``, and every shorter retry down to 1e-19 s started from NaN. bias_n is named only because it is the first node in the matrix that no source holds. With the ``xbias`` and ``xdut`` lines swapped, the same circuit stopped at another code and the message named ``ibias_det``, the first free node in that order. A stop at code 101 at fast_hot_low traced the same way.
 
-   So the circuit is not at fault, and we changed none of it. Small changes to the circuit or the deck only move the stop. 1 pF on bias_n ran all 80 trim runs that we tried at fast_hot and fast_hot_low, where the deck as it stood stopped in 2, which is too few to call a cure. ``comparator`` now sets ``trtol=1``, as ``threshold`` and ``powerup`` do, which keeps the step short at data's edge. A scratch schematic run at fast_hot with it went through every code, and ``signoff sim`` of the bench at fast_hot ran through on the schematic (build/d3/cmp_fh_sch) and on the drawn comparator (build/d3/cmp_fh). The stalls of ``threshold``, ``powerup`` and the receiver, each at an edge of data or rst, were not traced, and their settings stay with their reasons in their decks.
+   So the circuit is not at fault, and we changed none of it. Small changes to the circuit or the deck only move the stop. 1 pF on bias_n ran all 80 trim runs that we tried at fast_hot and fast_hot_low, where the deck as it stood stopped in 2, which is too few to call a cure. ``comparator`` now sets ``trtol=1``, as ``threshold`` and ``powerup`` do, which keeps the step short at data's edge. A scratch schematic run at fast_hot with it went through every code, and ``signoff sim`` of the bench at fast_hot ran through on the schematic (build/d3/cmp_fh_sch) and on the drawn comparator (build/d3/cmp_fh). The notes below trace the stalls of ``threshold`` and ``powerup`` and record that the receiver's could not be made again.
 
    The same scratch runs found the held-data window reaching into data's rise. Its end, the release of rst, is passed to the measure with six digits, and in two of the variants the rounding fell after the release, so data read 1.25 V as held. The window now ends 1 us before the release.
+
+The trim search's stalls are the comparator's flip
+   The trim search of ``threshold`` stopped at ``bias_n`` in a few of its 240 runs under gear, and under trap with the default trtol. We cut two failing runs out of earlier scratch trim decks (tt sample 4 at code 011 under trap, tt sample 11 at code 010 under gear, extracted comparator) and traced them as above. Both stop where they stopped before, at 43.7498 and 29.9619 us. At the last accepted point data is rising through 0.4 V at about 27 V/us as the comparator flips and turns on the hysteresis switch on the reference side. Newton then fails on a step of about 7 ns. Under trap the second iterate already has data at -98 V and hysteresis_ref at 441 V, under gear second reaches 32 V, and both reach NaN within 8 to 11 iterations. Every shorter retry, ten of them down to 2.5e-20 s, starts from NaN. bias_n is node 1 of the matrix here, since the bias block is the first instance in ``bench/leaves.inc`` and its first device starts on bias_n. ngspice's convergence test walks the nodes in index order and names the first that fails. We read that test in the published ngspice source and did not trace it.
+
+The power-up stalls are the release of rst
+   Scratch copies of ``powerup`` at fast_hot without ``trtol=1`` stop as before and name rf, under gear with 100 us steps at 1.0965 ms on the fast ramp and with 20 us steps at 1.5178 ms on the slow ramp. At the last accepted point rst is still high and the bias block's timer node is about to pass the detect inverter's threshold. The next step, a whole 100 or 20 us, has to hold the flip of detect and release and the fall of rst. The iterates swing detect and release around their latch, and the amplifier and comparator nodes run off to thousands of volts. On the 100 us step they were still finite after 100 iterations, the 12.5 us retry started from there and failed, the next reached NaN, and every later retry started from NaN. On the 20 us step they reached NaN at the 77th iterate. This is the comparator's mechanism at another event. rf is node 2 of the matrix, after vdd, which the supply holds. No transistor terminal sits on rf, so the trace cannot show it moving, and we infer that it follows the detector's nodes through the input MIM. A copy cut at 3 ms under gear with 20 us steps went through the fast ramp.
+
+The receiver's stall did not come back in a cut copy
+   ``rx_typ`` at tt stopped in one CI run at 19.8 us at the board node, as data fell with the carrier off, and ``bench/rx_chain.inc`` has limited its step to 2 ns since then. We cut the deck at 22 us without the limit, once on the present netlists and once on those of commit 10a5c46, the last without the limit, with its blocks extracted again. Both ran through to 22 us under trap, with steps of up to 100 ns after the carrier stopped, and data fell at 20.39 and 20.40 us rather than 19.8 us. So neither is the circuit that stopped, and the cut copy of "The receiver run stopped after a 1 bit", which stopped at the same point, could not be made again. That stall is not traced. board is node 4 of the matrix, after three nodes that sources hold, so it is the first free node as bias_n and rf are above, and we infer that the same collapse would name it. The 2 ns limit stays, since we cannot show the stall gone without it, and it costs 1.8 % more points in the 10a5c46 copy.
 
 Model
 -----

@@ -135,7 +135,7 @@ The drawn core was read again against the plan's next step, strong inputs and ma
    * - D3
      - Two time-step stalls were cured by integration settings, not by their cause: the receiver's 2 ns step limit, trap with trtol=1 in threshold and powerup, and the schematic comparator bench, which still stops at fast_hot on a time step too small at the bias block's bias_n during its trim sweep.
      - medium
-     - The comparator bench's stall was traced (doc/design_notes.rst, "The schematic comparator bench stalled at fast_hot"). The event is the comparator's own flip as data rises. Newton's iterates run off to NaN in the kit's PSP model, which has no limiting, and bias_n is only the first free node in the matrix. The circuit is not at fault and is unchanged. The bench now sets trtol=1, as threshold and powerup do. The stalls of threshold, powerup and the receiver were not traced, and their settings stay, each with the reason in its deck.
+     - The comparator bench's stall was traced (doc/design_notes.rst, "The schematic comparator bench stalled at fast_hot"). The event is the comparator's own flip as data rises. Newton's iterates run off to NaN in the kit's PSP model, which has no limiting, and bias_n is only the first free node in the matrix. The circuit is not at fault and is unchanged. The bench now sets trtol=1, as threshold and powerup do. The stalls of threshold and powerup were traced the same way and are the same collapse, at the comparator's flip and at rst's release, so their settings stay, each with its reason in the deck. The receiver's stall did not come back in a cut copy and is not traced; its 2 ns limit stays.
      - ``comparator`` at every corner in CI, and on the schematic at fast_hot outside CI.
    * - D4
      - Untrimmed parts at the threshold's 3-sigma ends fail in noise, and the datasheet gave no way to trim.

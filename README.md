@@ -39,14 +39,15 @@ Sensitivity is an estimate. ngspice devices are silent in transient, so the mode
 | sensitivity_stretch | at most -55 (stretch) | dBm | model | -54.9 |  |  |
 | model_agreement | at least -1.5, at most 1.5 | dB | model | 0.03941 | -0.02132 | 0.04326 |
 | powerup_quiet | at most 0 | edges | extracted core | 0 | 0 | 0 |
-| comparator_fall | at most 1.0 | us | extracted core | 0.55 | 0.584 | 0.564 |
+| comparator_fall | at most 1.0 | us | extracted core | 0.58 | 0.617 | 0.595 |
 | powerup_settled | at most 5 | mV | extracted core | 2.163 | 3.43 | 1.11 |
+| decode_strong | at most 0 | bits | extracted core | 2 | 2 | 0 |
 
-From `.ci/run` on a clean clone of commit e68cc1a in /tmp with an empty HOME, which exited 0 in 2098 s with all four configurations at SIGNOFF PASS. No ../shared stood beside that clone, so its lock checks were not applicable; the CI run of 1e98e1f, with ../shared beside it, passed them and gave the same figures.
+From `.ci/run` on a clean clone of commit f58f200 in /tmp with an empty HOME, which exited 0 in 3754 s. signoff/denvo.toml ended SIGNOFF OPEN with only decode_strong open, which signoff/pending lists as out of reach, and the three block configurations ended SIGNOFF PASS. No ../shared stood beside that clone, so its lock checks were not applicable. The circuits are those of e68cc1a, and every row gives the figure of the CI run of e68cc1a except comparator_fall, whose bench now keeps its step short at data's edge, and the new decode_strong.
 
 <!-- END OF RESULTS -->
 
-The commit after e68cc1a changes only README.md and doc/datasheet.rst, to name that run. S11, the areas, the bit-error curve, the results of the runs outside CI and the schematic view of each row are in doc/datasheet.rst.
+decode_strong is the project's row for a short frame at -20 dBm. It is missed at tt and slow_cold and stands in signoff/pending as out of reach after three recorded attempts (doc/design_notes.rst). The commit after f58f200 changes only README.md, files in doc/ and the reasons in signoff/pending, to name that run and its figures. S11, the areas, the bit-error curve, the results of the runs outside CI and the schematic view of each row are in doc/datasheet.rst.
 
 ## Running it
 
@@ -112,17 +113,18 @@ It also needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT` (PSP 103 through
 
 ## Simulation time
 
-The times below are wall-clock times of each run folder in the CI run named under Results, on this 8-core machine with nothing else running. All eight cores were busy for most of the run. Every ngspice run is single-threaded.
+The times below are wall-clock times of each run folder in the CI run named under Results, on this 8-core machine. All eight cores were busy for most of the run. Every ngspice run is single-threaded.
 
 | bench | runs | longest run |
 |---|---|---|
-| rx_typ, rx_corners | 4 | 34.1 min |
-| model | 3 | 18.9 min, of which the transistor reference (idle bit, one 1 bit, idle bit at -50 dBm) took 11.9 min and 710 s of CPU at tt, the -56 dBm conversion run 6.4 min and the leaves 0.5 min |
-| powerup | 3 | 7.3 min |
-| comparator | 3 | 4.2 min |
-| trim | 30 | 39 s |
-| startup | 3 | 24 s |
-| threshold | 30 | 7 s |
-| band, loop | 6 | 1.4 s |
+| rx_typ, rx_corners | 4 | 34.6 min |
+| rx_strong | 3 | 32.6 min |
+| model | 3 | 19.1 min, of which the transistor reference (idle bit, one 1 bit, idle bit at -50 dBm) took 11.9 min and 717 s of CPU at tt, the -56 dBm conversion run 6.6 min and the leaves 0.5 min |
+| powerup | 3 | 8.0 min |
+| comparator | 3 | 4.0 min |
+| trim | 30 | 54 s |
+| startup | 3 | 28 s |
+| threshold | 30 | 9 s |
+| band, loop | 6 | 2 s |
 
-The whole of `.ci/run` took 2098 s. Each bench's time-out in signoff/denvo.toml is at least twice its longest run here. On a quiet machine the transistor reference took 610 s of CPU at tt, in the first run of the characterisation at tt outside CI.
+The whole of `.ci/run` took 3754 s. For its last 20 minutes, when only the three rx_strong runs were left, a schematic run of the benches used six more cores beside it, so those runs shared the machine. Each bench's time-out in signoff/denvo.toml is at least twice its longest run here. On a quiet machine the transistor reference took 610 s of CPU at tt, in the first run of the characterisation at tt outside CI.
