@@ -244,7 +244,7 @@ The drawn detector pair detuned the match
 
 
 The schematic comparator bench stalled at fast_hot
-   The schematic view for the datasheet (``signoff sim --schematic`` of every transistor bench, outside CI) stopped ``comparator`` at fast_hot on a time step too small at the bias block's ``bias_n``, 2.6 ms into its run at code 001 of the trim-code sweep. A scratch copy of that deck stops at the same point, 2597.07 us. The bias block is still there, with bias_n moving by 0.13 uV in the 20 us before the stop. The event is the comparator's own flip. As data rises it turns on the hysteresis switch on the reference side, which pulls hysteresis_ref and second down, and data and hysteresis_ref move at about 60 and 50 V/us. In scratch runs that go through, that edge moves bias_n by 0.4 uV and ibias by 0.26 mV, so the kick into the bias line is no fault either.
+   The schematic view for the datasheet (``signoff sim --schematic`` of every transistor bench, outside CI) stopped ``comparator`` at fast_hot on a time step too small at the bias block's ``bias_n``, 2.6 ms into its run at code 001 of the trim-code sweep. A scratch copy of that deck stops at the same point, 2597.07 us. The bias block is quiet then, and bias_n moves by 0.13 uV in the 20 us before the stop. The event is the comparator's own flip. As data rises it turns on the hysteresis switch on the reference side, which pulls hysteresis_ref and second down, and data and hysteresis_ref move at about 60 and 50 V/us. In scratch runs that go through, that edge moves bias_n by 0.4 uV and ibias by 0.26 mV, so the kick into the bias line is no fault either.
 
    A scratch trace of the voltages handed to the kit's PSP model showed that the last point before the stop had converged. Newton then failed on a 19 ns step. Its iterates swung around the hysteresis loop to 68 V at tail and -2.6 kV at second and then to NaN, since the model's Verilog-A source has no ``$limit``, and every shorter retry down to 1e-19 s started from NaN. bias_n is named only because it is the first node in the matrix that no source holds. With the ``xbias`` and ``xdut`` lines swapped, the same circuit stopped at another code and the message named ``ibias_det``, the first free node in that order. A stop at code 101 at fast_hot_low traced the same way.
 
