@@ -43,11 +43,11 @@ Sensitivity is an estimate. ngspice devices are silent in transient, so the mode
 | powerup_settled | at most 5 | mV | extracted core | 2.163 | 3.43 | 1.11 |
 | decode_strong | at most 0 | bits | extracted core | 2 | 2 | 0 |
 
-From `.ci/run` on a clean clone of commit f58f200 in /tmp with an empty HOME, which exited 0 in 3754 s. signoff/denvo.toml ended SIGNOFF OPEN with only decode_strong open, which signoff/pending lists as out of reach, and the three block configurations ended SIGNOFF PASS. No ../shared stood beside that clone, so its lock checks were not applicable. The circuits are those of e68cc1a, and every row gives the figure of the CI run of e68cc1a except comparator_fall, whose bench now keeps its step short at data's edge, and the new decode_strong.
+From `.ci/run` on a clean clone of commit f58f200 in /tmp with an empty HOME, which exited 0 in 3754 s. A second run on a clean clone of d244fce, which only writes the noise-table test's cases at run time, exited 0 in 3526 s with the same values and verdicts. signoff/denvo.toml ended SIGNOFF OPEN with only decode_strong open, which signoff/pending lists as out of reach, and the three block configurations ended SIGNOFF PASS. No ../shared stood beside that clone, so its lock checks were not applicable. The circuits are those of e68cc1a, and every row gives the figure of the CI run of e68cc1a except comparator_fall, whose bench now keeps its step short at data's edge, and the new decode_strong.
 
 <!-- END OF RESULTS -->
 
-decode_strong is the project's row for a short frame at -20 dBm. It is missed at tt and slow_cold and stands in signoff/pending as out of reach after three recorded attempts (doc/design_notes.rst). The commit after f58f200 changes only README.md, files in doc/ and the reasons in signoff/pending, to name that run and its figures. S11, the areas, the bit-error curve, the results of the runs outside CI and the schematic view of each row are in doc/datasheet.rst.
+decode_strong is the project's row for a short frame at -20 dBm. It is missed at tt and slow_cold and stands in signoff/pending as out of reach after three recorded attempts (doc/design_notes.rst). The commits after f58f200 change README.md, files in doc/, the reasons in signoff/pending and one test. S11, the areas, the bit-error curve, the results of the runs outside CI and the schematic view of each row are in doc/datasheet.rst.
 
 ## Running it
 
@@ -127,4 +127,4 @@ The times below are wall-clock times of each run folder in the CI run named unde
 | threshold | 30 | 9 s |
 | band, loop | 6 | 2 s |
 
-The whole of `.ci/run` took 3754 s. For its last 20 minutes, when only the three rx_strong runs were left, a schematic run of the benches used six more cores beside it, so those runs shared the machine. Each bench's time-out in signoff/denvo.toml is at least twice its longest run here. On a quiet machine the transistor reference took 610 s of CPU at tt, in the first run of the characterisation at tt outside CI.
+The whole of `.ci/run` took 3754 s. For its last 20 minutes, when only the three rx_strong runs were left, a schematic run of the benches used six more cores beside it, so those runs shared the machine. The run of d244fce, with nothing else running, took 3526 s. Each bench's time-out in signoff/denvo.toml is at least twice its longest run here. On a quiet machine the transistor reference took 610 s of CPU at tt, in the first run of the characterisation at tt outside CI.
