@@ -3,8 +3,11 @@
 * frame is one idle bit, those bits and one idle bit. The run starts from the
 * steady state, with rst low and the pseudo-resistors carrying the input pair's
 * gate current, where the part spends its life.
-.param stop_time={frame_start+(frame_bits+2)*bit_time+1u}
+.param frame_end={frame_start+(frame_bits+2)*bit_time}
+.param stop_time={frame_end+1u}
 .csparam stop_time={stop_time}
+.csparam frame_start={frame_start}
+.csparam frame_end={frame_end}
 
 * GENERATOR, BOARD AND RECEIVER
 .include rx_board.inc
@@ -29,6 +32,20 @@ end
 option method=trap
 tran 100n $&stop_time 0 2n
 rusage trantime tranpoints
+
+* SUPPLY CURRENT
+* Averaged over the simulator's own points, before linearize: samples 100 ns
+* apart are 245 carrier periods apart, so they all see one RF phase and alias
+* the carrier's supply current into the mean. A failed meas keeps the 0 set here.
+let supply_current = 0
+meas tran supply_current avg i(vsupply) from=$&frame_start to=$&frame_end
+if supply_current ge 0
+  echo "receiver: the supply current over the frame was not measured"
+  quit 1
+end
+echo "$&supply_current" > supply_current.txt
+
+* WAVEFORMS
 linearize v(data) v(xdut.out) v(xdut.vref) v(vdd) i(vsupply)
 let data = v(data)
 let out = v(xdut.out)

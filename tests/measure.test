@@ -26,7 +26,8 @@ customMatch near {apply {{expected actual} {
 
 test rx-clean {the pattern read as sent, 40 mV of swing} -body {
     figures rx rx_clean
-} -match near -result {bit_errors 0 0 swing_mv 40.0 0.01 power_uw 2.9528 0.001}
+} -match near -result {bit_errors 0 0 swing_mv 40.0 0.01 power_uw 3.0 0.0001 power_sampled_uw 2.9528 0.001
+    fall_margin_us 4.0 0.0001 rest_shift_mv 0 0.0001}
 
 test rx-clean-bits {the bits as read} -body {
     dict get [figures rx rx_clean] bits_read

@@ -339,6 +339,38 @@ proc measure::read_bits {times data threshold frame_start bit_time bits} {
     return [dict create errors $errors bits $read_bits]
 }
 
+# For each falling edge of data after the reader's start, the time to the next
+# sample after it, and the least of these. The sample grid runs on past the
+# pattern, so a fall after the last pattern sample meets the closing idle bit's.
+# Data with no rising edge gives no figure, since its bits are all lost already.
+# Data still high at the end of the record leaves a fall unmeasured and fails.
+proc measure::fall_margin {times data threshold frame_start bit_time} {
+    set rises [lmap edge [crossings $times $data $threshold rise] {
+        if {$edge <= $frame_start} continue
+        set edge
+    }]
+    if {![llength $rises]} {
+        return ""
+    }
+    set start [lindex $rises 0]
+    if {[lindex $data end] >= $threshold} {
+        fail "data rose at [lindex $rises end] s and never fell again before the record ends at [lindex $times end] s, so its fall margin can't be measured"
+    }
+
+    set least ""
+    foreach edge [crossings $times $data $threshold fall] {
+        if {$edge <= $start} {
+            continue
+        }
+        set sample [expr {$start + (floor(($edge - $start) / $bit_time - 0.5) + 1.5) * $bit_time}]
+        set margin [expr {$sample - $edge}]
+        if {$least eq "" || $margin < $least} {
+            set least $margin
+        }
+    }
+    return $least
+}
+
 # Mean of out over the middle half of the first 1 bit, less its mean over the idle bit.
 proc measure::swing {times out frame_start bit_time bits} {
     set first [lsearch $bits 1]
@@ -359,6 +391,21 @@ proc measure::rest_levels {times out frame_start bit_time bits} {
     set before [mean_between $times $out $frame_start [expr {$frame_start + $bit_time}]]
     set after [mean_between $times $out [expr {$closing + 0.5 * $bit_time}] [expr {$closing + $bit_time}]]
     return [list $before $after]
+}
+
+# SUPPLY POWER
+
+# Supply power from the mean supply current that the deck's meas took over the
+# simulator's own points, as i(vsupply) reads it, negative while the part draws.
+proc measure::supply_power {path vdd} {
+    set current [string trim [read_file $path]]
+    if {![string is double -strict $current]} {
+        fail "$path holds '$current', not a current"
+    }
+    if {$current >= 0} {
+        fail "$path gives $current A, so the part drew no current and the measure of it failed"
+    }
+    return [expr {-$vdd * $current}]
 }
 
 # OPERATING POINT
@@ -636,14 +683,23 @@ proc measure::bench {name folder} {
             set bit_time [param $params bit_time]
             set reading [read_bits $times [column $table data] [expr {$vdd / 2.0}] \
                 $frame_start $bit_time $bits]
+            set margin [fall_margin $times [column $table data] [expr {$vdd / 2.0}] \
+                $frame_start $bit_time]
             set out [lmap o [column $table out] r [column $table vref] {expr {$o - $r}}]
             set swing [swing $times $out $frame_start $bit_time $bits]
             lassign [rest_levels $times $out $frame_start $bit_time $bits] before after
             set frame_end [expr {$frame_start + ([llength $bits] + 2) * $bit_time}]
-            set power [mean_between $times [column $table power] $frame_start $frame_end]
+            # The mean of the 100 ns samples, kept beside power_uw for the older records
+            set sampled [mean_between $times [column $table power] $frame_start $frame_end]
+            set power [supply_power [file join $folder supply_current.txt] $vdd]
+
             set figures [list bit_errors [dict get $reading errors] swing_mv [expr {1e3 * $swing}] \
-                power_uw [expr {1e6 * $power}] rest_before_mv [expr {1e3 * $before}] \
-                rest_after_mv [expr {1e3 * $after}]]
+                power_uw [expr {1e6 * $power}] power_sampled_uw [expr {1e6 * $sampled}] \
+                rest_before_mv [expr {1e3 * $before}] rest_after_mv [expr {1e3 * $after}] \
+                rest_shift_mv [expr {1e3 * ($after - $before)}]]
+            if {$margin ne ""} {
+                lappend figures fall_margin_us [expr {1e6 * $margin}]
+            }
             # The bits as read, a digit each, where a start edge was found
             if {[llength [dict get $reading bits]]} {
                 lappend figures bits_read [join [dict get $reading bits] ""]
