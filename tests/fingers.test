@@ -43,8 +43,27 @@ test fingers-count {the two folded fingers leave no line behind} -body {
 
 test fingers-passives {capacitors and the MIM are copied unchanged} -body {
     set text [join_fingers extracted]
-    list [device $text X5] [device $text C0]
-} -result {{X5 drain tail cap_cmim l=6u w=6u} {C0 drain vss 1.5f}}
+    list [device $text X5] [device $text Cw0]
+} -result {{X5 drain tail cap_cmim l=6u w=6u} {Cw0 drain vss 1.5f}}
+
+# CASES
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test fingers-cases-written {the committed cases are their generator's output} -body {
+    set folder [makeDirectory written]
+    exec [info nameofexecutable] [file join $cases write_cases.tcl] $folder
+    set names [lmap path [lsort [glob -directory $cases *.spice]] {file tail $path}]
+    set same [lmap name $names {
+        expr {[read_text [file join $folder $name]] eq [read_text [file join $cases $name]]}
+    }]
+    list [lsort [lmap path [glob -directory $folder *.spice] {file tail $path}]] $same
+} -result {{extracted.spice garbled.spice multiplied.spice resistor_only.spice} {1 1 1 1}}
 
 # BAD INPUT
 

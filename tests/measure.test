@@ -51,9 +51,9 @@ test rx-slow-bits {bits twice as long as the reader expects} -body {
     dict get [figures rx rx_slow_bits] bit_errors
 } -result 6
 
-test rx-stuck-end {data high in the closing idle bit} -body {
-    dict get [figures rx rx_stuck_end] bit_errors
-} -result 1
+test rx-stuck-end {data high in the closing idle bit, falling before the record ends} -body {
+    figures rx rx_stuck_end
+} -match near -result {bit_errors 1 0 fall_margin_us 4.0 0.0001}
 
 test rx-garbled {a field that is no number} -body {
     figures rx rx_garbled
@@ -82,6 +82,65 @@ test rx-fallback {a run whose operating point came from the transient fallback} 
 test rx-no-log {a run folder without the simulator's log} -body {
     figures rx rx_no_log
 } -returnCodes error -match glob -result {*no simulator log*}
+
+# FALL MARGIN
+
+test fall-margin-worse-first {the first fall is the late one: 2.5 us, not the second's 4 us} -body {
+    figures rx rx_fall_first
+} -match near -result {fall_margin_us 2.5 0.0001 bit_errors 0 0}
+
+test fall-margin-worse-last {the last fall meets the closing idle bit's sample: 4.5 us, not 5 us} -body {
+    figures rx rx_fall_last
+} -match near -result {fall_margin_us 4.5 0.0001 bit_errors 0 0}
+
+test fall-margin-on-sample {a fall exactly at a sample waits for the next one} -body {
+    measure::fall_margin {0 0.5 1.5 4.5 5.5 20} {0 0 1 1 0 0} 0.5 0 8
+} -result 8.0
+
+test fall-margin-stuck {data that never falls again after the first 1 fails the fall margin alone} -body {
+    set result [figures rx rx_stuck_high]
+    list [dict get $result bit_errors] [dict get $result fall_margin_us]
+} -match glob -result {4 {failed {*rose at 9.510 us and never fell again*}}}
+
+test fall-margin-silent {data that never rises fails the fall margin} -body {
+    dict get [figures rx rx_silent] fall_margin_us
+} -match glob -result {failed {*never rose*}}
+
+test fall-margin-printed-failed {a failed fall margin prints as signoff reads a failed measure} -body {
+    exec [info nameofexecutable] [file join $here .. tools measure.tcl] rx [file join $cases rx_stuck_high]
+} -match regexp -result {measure: data rose at 9.510 us and never fell again[^\n]*\nfall_margin_us = failed\n}
+
+# REST SHIFT
+
+test rest-shift-up {out rests 5 mV higher after the frame} -body {
+    figures rx rx_walk
+} -match near -result {rest_shift_mv 5.0 0.0001}
+
+test rest-shift-down {out rests 5 mV lower after the frame} -body {
+    figures rx rx_sag
+} -match near -result {rest_before_mv 7.0 0.001 rest_after_mv 2.0 0.001 rest_shift_mv -5.0 0.0001}
+
+test rest-shift-no-out {a record without out} -body {
+    figures rx rx_no_out
+} -returnCodes error -match glob -result {*no vector out*}
+
+# SUPPLY POWER
+
+test supply-power {2.5 uA drawn at 1.2 V} -body {
+    figures rx rx_clean
+} -match near -result {power_uw 3.0 0.0001}
+
+test supply-power-missing {no supply current from the deck} -body {
+    figures rx rx_no_supply
+} -returnCodes error -match glob -result {*no file*supply_current.txt*}
+
+test supply-power-garbled {a supply current that is no number} -body {
+    figures rx rx_supply_garbled
+} -returnCodes error -match glob -result {*'-2.5X-06', not a current*}
+
+test supply-power-failed {the deck's 0, left where its meas failed} -body {
+    figures rx rx_supply_failed
+} -returnCodes error -match glob -result {*measure of it failed*}
 
 test operating-point-clean {a clean log passes and gives no figures} -body {
     figures operating_point rx_clean

@@ -342,19 +342,18 @@ proc measure::read_bits {times data threshold frame_start bit_time bits} {
 # For each falling edge of data after the reader's start, the time to the next
 # sample after it, and the least of these. The sample grid runs on past the
 # pattern, so a fall after the last pattern sample meets the closing idle bit's.
-# Data with no rising edge gives no figure, since its bits are all lost already.
-# Data still high at the end of the record leaves a fall unmeasured and fails.
 proc measure::fall_margin {times data threshold frame_start bit_time} {
     set rises [lmap edge [crossings $times $data $threshold rise] {
         if {$edge <= $frame_start} continue
         set edge
     }]
     if {![llength $rises]} {
-        return ""
+        fail "data never rose after the frame started, so it has no fall to measure"
     }
     set start [lindex $rises 0]
     if {[lindex $data end] >= $threshold} {
-        fail "data rose at [lindex $rises end] s and never fell again before the record ends at [lindex $times end] s, so its fall margin can't be measured"
+        fail [format "data rose at %.3f us and never fell again before the record ends at %.3f us, so its fall margin can't be measured" \
+            [expr {1e6 * [lindex $rises end]}] [expr {1e6 * [lindex $times end]}]]
     }
 
     set least ""
@@ -683,8 +682,14 @@ proc measure::bench {name folder} {
             set bit_time [param $params bit_time]
             set reading [read_bits $times [column $table data] [expr {$vdd / 2.0}] \
                 $frame_start $bit_time $bits]
-            set margin [fall_margin $times [column $table data] [expr {$vdd / 2.0}] \
-                $frame_start $bit_time]
+            # A fall margin that can't be measured fails its own row, and the
+            # frame's other figures still print.
+            try {
+                set margin [expr {1e6 * [fall_margin $times [column $table data] \
+                    [expr {$vdd / 2.0}] $frame_start $bit_time]}]
+            } trap MEASURE {message} {
+                set margin [list failed $message]
+            }
             set out [lmap o [column $table out] r [column $table vref] {expr {$o - $r}}]
             set swing [swing $times $out $frame_start $bit_time $bits]
             lassign [rest_levels $times $out $frame_start $bit_time $bits] before after
@@ -696,10 +701,7 @@ proc measure::bench {name folder} {
             set figures [list bit_errors [dict get $reading errors] swing_mv [expr {1e3 * $swing}] \
                 power_uw [expr {1e6 * $power}] power_sampled_uw [expr {1e6 * $sampled}] \
                 rest_before_mv [expr {1e3 * $before}] rest_after_mv [expr {1e3 * $after}] \
-                rest_shift_mv [expr {1e3 * ($after - $before)}]]
-            if {$margin ne ""} {
-                lappend figures fall_margin_us [expr {1e6 * $margin}]
-            }
+                rest_shift_mv [expr {1e3 * ($after - $before)}] fall_margin_us $margin]
             # The bits as read, a digit each, where a start edge was found
             if {[llength [dict get $reading bits]]} {
                 lappend figures bits_read [join [dict get $reading bits] ""]
@@ -802,6 +804,10 @@ proc measure::main {arguments} {
     foreach {key value} $figures {
         if {$key eq "bits_read"} {
             puts "$key = $value"
+        } elseif {[lindex $value 0] eq "failed"} {
+            # signoff reads "name = failed" as a measure that found nothing
+            puts [lindex $value 1]
+            puts "$key = failed"
         } else {
             puts [format "%s = %.6g" $key $value]
         }
