@@ -261,6 +261,20 @@ The power-up stalls are the release of rst
 The receiver's stall did not come back in a cut copy
    ``rx_typ`` at tt stopped in one CI run at 19.8 us at the board node, as data fell with the carrier off, and ``bench/rx_chain.inc`` has limited its step to 2 ns since then. We cut the deck at 22 us without the limit, once on the present netlists and once on those of commit 10a5c46, the last without the limit, with its blocks extracted again. Both ran through to 22 us under trap, with steps of up to 100 ns after the carrier stopped, and data fell at 20.39 and 20.40 us rather than 19.8 us. So neither is the circuit that stopped, and the cut copy of "The receiver run stopped after a 1 bit", which stopped at the same point, could not be made again. That stall is not traced. board is node 4 of the matrix, after three nodes that sources hold, so it is the first free node as bias_n and rf are above, and we infer that the same collapse would name it. The 2 ns limit stays, since we cannot show the stall gone without it, and it costs 1.8 % more points in the 10a5c46 copy.
 
+The sampled supply power aliased the carrier
+   The receiver benches took power_uw as the mean of -v(vdd) i(vsupply) over the frame after ``linearize`` at 100 ns. Those samples lie 245 carrier periods apart, so they all see the same RF phase, and the carrier's share of the supply current enters the mean as an offset instead of averaging out. ``bench/rx_chain.inc`` now averages i(vsupply) with ``meas`` over the simulator's own points, from frame_start to the end of the closing idle bit and before ``linearize``, fails the run if that measure found nothing, and the post script takes power_uw from it. The sampled mean is still printed, as power_sampled_uw, so that the older records can be read against the new figure.
+
+   Both benches ran once at tt on the extracted core (the detector pair, the amplifier and the comparator extracted, the bias block from its schematic) at commit 3d2164b, with ``signoff sim signoff/denvo.toml BENCH --corner tt --samples 0`` into build/benches_helper/rx_typ_tt and build/benches_helper/rx_strong_tt.
+
+   ==========================  ====================  ================  ===========
+   bench                       simulator's points    100 ns samples    sampled off
+   ==========================  ====================  ================  ===========
+   rx_typ, -50 dBm pattern     3.627 uW              3.684 uW          +1.6 %
+   rx_strong, -20 dBm frame    3.547 uW              4.687 uW          +32 %
+   ==========================  ====================  ================  ===========
+
+   The sampled column repeats the figures recorded before, 3.684 uW in the CI run of d244fce and 4.69 uW at -20 dBm at tt in doc/crossings.rst, so those were 0.06 and 1.14 uW high. At -20 dBm the true figure lies below the power row's 4 uW, and at -50 dBm the row keeps 0.37 uW of margin. The other strong-frame powers in doc/crossings.rst and doc/datasheet.rst came from the samples as well and stand uncorrected until those runs are repeated.
+
 Model
 -----
 
