@@ -24,9 +24,16 @@ vtrim2 trim2 0 {vdd*code2}
 * STIMULUS
 * in sits 60 mV above ref while rst is high and ramps to 40 mV and back. It then steps to
 * rise_step, is held 300 mV up for 16 us and steps down to fall_step, all with 20 ns edges.
-vin in ref pwl(0 60m {start-100u} 60m {start-95u} 0 {start+50u} 0 {start+250u} 40m {start+450u} 0
+* Last it is held 300 mV up for 16 us and returns to ref as one pole, as out does after a
+* bit, and the same from 40 mV. breturn takes over each return within its 20 ns edge.
+.param pole=1u strong_end={start+616u} weak_end={start+716u}
+vin in return pwl(0 60m {start-100u} 60m {start-95u} 0 {start+50u} 0 {start+250u} 40m {start+450u} 0
 + {start+500u} 0 {start+500.02u} {rise_step} {start+520u} {rise_step} {start+520.02u} 300m
-+ {start+536.02u} 300m {start+536.04u} {fall_step} {start+550u} {fall_step} {start+550.02u} 0)
++ {start+536.02u} 300m {start+536.04u} {fall_step} {start+550u} {fall_step} {start+550.02u} 0
++ {start+600u} 0 {start+600.02u} 300m {strong_end} 300m {strong_end+20n} 0
++ {start+700u} 0 {start+700.02u} 40m {weak_end} 40m {weak_end+20n} 0)
+breturn return ref v = (time < {strong_end} ? 0 : 300m*min(1, (time-{strong_end})/20n)*exp(-(time-{strong_end})/{pole}))
++ + (time < {weak_end} ? 0 : 40m*min(1, (time-{weak_end})/20n)*exp(-(time-{weak_end})/{pole}))
 
 xdut in ref rst trim0 trim1 trim2 ibias data vdd_comparator 0 comparator
 cdata data 0 10f
@@ -40,7 +47,7 @@ cdata data 0 10f
 
 .control
 save v(data) v(in) v(ref) v(vdd) v(rst) i(vmeter)
-* windows at start plus 50, 250, 450, 500 and 536 us
+* windows at start plus 50, 250, 450, 500 and 536 us, and the returns at 616 and 716 us
 let ramp_start = 2.55m
 let ramp_peak = 2.75m
 let ramp_end = 2.95m
@@ -48,7 +55,7 @@ let rise_step_end = 3.00002m
 let fall_step_end = 3.03604m
 
 * NOMINAL CODE 100
-tran 50n 3.03m uic
+tran 50n 3.25m uic
 let half = v(vdd)[length(time) - 1] / 2
 set half = "$&half"
 meas tran rst_release when v(rst)=$half fall=1
@@ -76,6 +83,23 @@ echo "supply_ua = $&supply_ua"
 echo "supply_high_ua = $&supply_high_ua"
 echo "held_data_mv = $&held_data_mv"
 echo "rst_release_us = $&rst_release_us"
+
+* RETURNS
+* Fall of data after each return starts, and how far in still stood above ref then
+meas tran t_strong_fall when v(data)=$half fall=1 from=3.116m
+meas tran t_weak_fall when v(data)=$half fall=1 from=3.216m
+meas tran strong_level find v(in) at=$&t_strong_fall
+meas tran strong_ref find v(ref) at=$&t_strong_fall
+meas tran weak_level find v(in) at=$&t_weak_fall
+meas tran weak_ref find v(ref) at=$&t_weak_fall
+let strong_fall_us = (t_strong_fall - 3.116m) * 1e6
+let strong_trip_mv = (strong_level - strong_ref) * 1000
+let weak_fall_us = (t_weak_fall - 3.216m) * 1e6
+let weak_trip_mv = (weak_level - weak_ref) * 1000
+echo "strong_fall_us = $&strong_fall_us"
+echo "strong_trip_mv = $&strong_trip_mv"
+echo "weak_fall_us = $&weak_fall_us"
+echo "weak_trip_mv = $&weak_trip_mv"
 
 * STEPS PAST THE TRIPS
 * 5 mV of overdrive each way. The falling step follows 16 us at 300 mV, which leaves

@@ -2,7 +2,7 @@ Denvo threshold at the amplifier output, slow ramp through the series probe
 
 * Rising trip of (out - vref) at typical with no mismatch, from the tt run of this
 * deck with --samples 0; each sample's error is its own trip less this value.
-.param nominal_trip=20.06m
+.param nominal_trip=20.02m
 .param ramp_start=20u ramp_time=60u ramp_depth=1.2m
 
 * Untrimmed code 100; the trim search sweeps these

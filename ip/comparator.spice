@@ -74,4 +74,38 @@ xm_hold_p hold rst vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u p
 xm_out_p data second hold vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm_out_n data second vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xm_hold_n data rst vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* STRONG-INPUT DETECTOR
+* A small pair whose in side is eight times its ref side, with its diode mirrored three times
+* onto strong, so that strong rises only once in is about 100 mV above ref. That is well above
+* the lifted trips, so a bit that sets the lift keeps data high to its end.
+* four 0.3u/20u copies in series for about 4 nA, 5 nW at rest
+xm_strong_tail_a strong_tail_a ibias vdd vdd sg13_lv_pmos w=0.3u l=20u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm_strong_tail_b strong_tail_b ibias strong_tail_a vdd sg13_lv_pmos w=0.3u l=20u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm_strong_tail_c strong_tail_c ibias strong_tail_b vdd sg13_lv_pmos w=0.3u l=20u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm_strong_tail_d strong_tail ibias strong_tail_c vdd sg13_lv_pmos w=0.3u l=20u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* 1u fingers as in the main pair, in their own well on strong_tail
+xm_strong_in strong_diode in strong_tail strong_tail sg13_lv_pmos w=4u l=1u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+xm_strong_ref strong ref strong_tail strong_tail sg13_lv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 4u long, so that the mirror's leakage at 70 C stays under the ref side's current
+xm_strong_diode strong_diode strong_diode vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm_strong_mirror strong strong_diode vss vss sg13_lv_nmos w=1.5u l=4u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+
+* CATCH AND RELEASE
+* strong pulls held to vss at once. Two 0.3u/20u copies in series, about 9 nA, bring it back
+* over about 4 us after strong falls, so the lift outlasts the return of in past the rising trip.
+xm_catch held strong vss vss sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm_release_a release_a ibias vdd vdd sg13_lv_pmos w=0.3u l=20u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm_release_b held ibias release_a vdd sg13_lv_pmos w=0.3u l=20u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* About 60 fF of gate to vdd, which has no field across it at rest. A gate to vss would tunnel
+* at 1.2 V.
+xm_held_capacitor vdd held vdd vdd sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* LIFT
+* While held is low, two unit copies feed the in-side diode, two thirds of the tail. The falling
+* trip rises to about 60 mV and the diode does not starve under a large input. At rest the
+* switch is off and the copies carry nothing.
+xm_inject_switch inject_source held vdd vdd sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm_inject_a drain_in ibias inject_source vdd sg13_lv_pmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm_inject_b drain_in ibias inject_source vdd sg13_lv_pmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends comparator

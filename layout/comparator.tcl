@@ -310,12 +310,185 @@ foreach {net y1 y2} {
     trim1_inverted 1.9 44.6
     trim0_inverted 1.2 43.9
     rst 5.55 47.25
-    drain_in 7.75 26.85
+    drain_in 7.75 32.3
     drain_ref 5.55 27.55
     ibias 33.6 42.4
     tail 16.3 34.805
     in 18.9 30.2
     ref 19.7 31.0
+} {
+    trunk $at($net) $y1 $y2
+}
+
+# STRONG-INPUT DETECTOR AND LIFT
+# A region to the right of the block. The long copies stand upright in a bank in
+# the vdd well, the detector pair has its own well on strong_tail, and its NMOS
+# devices share the bottom substrate tie. held and strong_tail cross the region
+# on metal5 trunks along its left edge, and in and ref arrive on the pair's buses.
+array set at {held 12.8 strong_tail 13.7 strong_diode 18.3 strong 26.3}
+
+# Drain or source pad of a small NMOS, widened to the minimum metal2 area
+proc pad_cut {x y} {
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.55}] [expr {$x + 0.1}] [expr {$y + 0.22}]
+    cut2 $x $y
+}
+
+# substrate tie and vss track carried under the region
+tie psd psc 10.6 0.3 29.4 0.7
+track 10.6 29.4 0.5
+stack 29.0 0.5 1 3
+
+# DETECTOR NMOS
+# The detector's diode and its mirror, then the catch, in one row above the tie.
+set y 3.6
+place xstrong_diode sg13_lv_nmos 17.2 $y {w 0.5 l 4 nf 1 botc 0}
+place xstrong_mirror sg13_lv_nmos 22.8 $y {w 1.5 l 4 nf 1 botc 0}
+place xcatch sg13_lv_nmos 27.6 $y {w 0.5 l 2 nf 1 botc 0}
+foreach {x from} {15.01 3.285 20.61 2.785 26.41 3.285} {
+    drop $x $from 0.5
+}
+# strong_diode: the diode's drain and both gates
+pad_cut 19.39 3.5
+cut2 17.2 3.975
+cut2 22.8 4.475
+vwire metal3 19.39 3.5 4.9 0.2
+vwire metal3 17.2 3.975 4.9 0.2
+vwire metal3 22.8 4.475 4.9 0.2
+track 17.2 22.8 4.9
+stack $at(strong_diode) 4.9 3 5
+# strong: the mirror's drain and the catch's gate
+cut2 24.99 3.5
+cut2 27.6 3.975
+vwire metal3 24.99 3.5 5.6 0.2
+vwire metal3 27.6 3.975 5.6 0.2
+track 24.99 27.6 5.6
+stack $at(strong) 5.6 3 5
+# held: the catch's drain, over to its trunk
+pad_cut 28.79 3.5
+vwire metal3 28.79 3.5 6.3 0.2
+track $at(held) 28.79 6.3
+stack $at(held) 6.3 3 5
+
+# DETECTOR PAIR
+# Four 1 um fingers on in and one 0.5 um finger on ref, in their own well. Sources
+# and drains drop to tracks below, and gates rise to the in and ref buses.
+set y 16.6
+place xstrong_in sg13_lv_pmos 18.0 $y {w 1 l 1 nf 4 botc 0}
+place xstrong_ref sg13_lv_pmos 23.0 $y {w 0.5 l 1 nf 1 botc 0}
+foreach x {15.24 18.0 20.76} {
+    drop $x 16.035 14.0
+}
+drop 22.31 16.285 14.0
+foreach x {16.62 19.38} {
+    drop $x 16.035 14.7
+}
+drop 23.69 16.285 15.4
+track $at(strong_tail) 22.31 14.0
+track 16.62 19.38 14.7
+track 23.69 $at(strong) 15.4
+stack $at(strong_tail) 14.0 3 5
+stack $at(strong_diode) 14.7 3 5
+stack $at(strong) 15.4 3 5
+foreach x {15.93 17.31 18.69 20.07} {
+    riser $x 17.08 17.7 18.9
+}
+riser 23.0 16.83 17.7 19.7
+hwire metal4 7.04 20.07 18.9 0.4
+hwire metal4 8.8 23.0 19.7 0.4
+
+# well on strong_tail, tapped on its left
+rect nwell 14.0 15.2 24.6 17.8
+tie nsd nsc 14.3 15.9 14.7 17.3
+vwire metal1 14.5 14.0 15.9 0.4
+stack 14.5 14.0 1 3
+
+# BANK
+# The long copies stand upright side by side: the four tail copies of the detector,
+# the two release copies and the two lift copies. Series neighbours join their
+# pads on metal3 at the bank's ends, and the gates take ibias on a bus across it.
+set y 41.8
+set bank {
+    15.2 0.3 vdd na
+    16.8 0.3 nb na
+    18.4 0.3 nb nc
+    20.0 0.3 strong_tail nc
+    21.6 0.3 vdd nr
+    23.2 0.3 held nr
+    25.2 1 inject_source drain_in
+    27.4 1 inject_source drain_in
+}
+set k 0
+foreach {x w top bottom} $bank {
+    incr k
+    place xbank_$k sg13_lv_pmos $x $y [list w $w l 20 nf 1 botc 0] 90
+    set pad [expr {$x - 0.095}]
+    set pads(top,$top) [concat [lindex [array get pads top,$top] 1] $pad]
+    set pads(bottom,$bottom) [concat [lindex [array get pads bottom,$bottom] 1] $pad]
+    drop $pad [expr {$y - 10.29}] 31.0
+    # the narrow copies' pads carry too little metal1 alone
+    if {$w < 0.5} {
+        rect metal1 [expr {$x - 0.2}] [expr {$y - 10.5}] [expr {$x + 0.01}] [expr {$y - 10.04}]
+        rect metal1 [expr {$x - 0.2}] [expr {$y + 10.04}] [expr {$x + 0.01}] [expr {$y + 10.5}]
+    }
+    set level [dict get {vdd 53.3 nb 52.6 strong_tail 54.0 held 54.7 inject_source 52.6} $top]
+    drop $pad [expr {$y + 10.29}] $level
+    set gate [expr {$x + ($w < 0.5 ? 0.275 : 0.625)}]
+    cut2 $gate 41.3
+}
+foreach net {na nc nr drain_in} {
+    track {*}[lrange $pads(bottom,$net) 0 1] 31.0
+}
+foreach net {nb inject_source} {
+    track {*}[lrange $pads(top,$net) 0 1] 52.6
+}
+
+# ibias across the gates and over to its trunk
+track 14.6 28.1 41.3
+stack 14.6 41.3 3 4
+hwire metal4 $at(ibias) 14.6 41.3 0.4
+stack $at(ibias) 41.3 4 5
+
+# drain_in back to its trunk above the pair
+vwire metal3 26.3 31.0 32.3 0.2
+stack 26.3 32.3 3 4
+hwire metal4 $at(drain_in) 26.3 32.3 0.4
+stack $at(drain_in) 32.3 4 5
+
+# SWITCH AND HELD CAPACITOR
+# Upside down above the bank's tracks, gates down to held, vdd up to a top track.
+# The switch's inject_source pad sits over the bank's, so their drops join; the
+# switch is 20 nm right of that line to keep its gate pad clear of the drop.
+set y 56.6
+place xinject_switch sg13_lv_pmos 25.815 $y {w 1 l 1 nf 1 botc 0} v
+place xheld_capacitor sg13_lv_pmos 17.5 57.1 {w 2 l 2 nf 1 botc 0} v
+drop 25.105 56.225 52.6
+drop 25.815 55.83 54.7
+drop 26.505 57.165 59.0
+drop 17.5 55.83 54.7
+drop 16.31 58.165 59.0
+drop 18.69 58.165 59.0
+
+# TRACKS ABOVE THE BANK
+vwire metal3 10.19 49.3 53.3 0.2
+track 10.19 28.7 53.3
+track $at(strong_tail) 20.0 54.0
+track $at(held) 25.815 54.7
+track 16.31 28.7 59.0
+stack $at(strong_tail) 54.0 3 5
+stack $at(held) 54.7 3 5
+
+# vdd well of the bank, tapped down its right side
+rect nwell 11.0 30.2 29.4 59.8
+tie nsd nsc 28.5 31.0 28.9 59.2
+stack 28.7 53.3 1 3
+stack 28.7 59.0 1 3
+
+# TRUNKS OF THE REGION
+foreach {net y1 y2} {
+    held 6.3 54.7
+    strong_tail 14.0 54.0
+    strong_diode 4.9 14.7
+    strong 5.6 15.4
 } {
     trunk $at($net) $y1 $y2
 }
