@@ -6,7 +6,7 @@ Design
 
 Denvo is a 2.45 GHz on-off-keyed wake-up receiver, built as a hard macro on IHP SG13G2 for the always-on radio of a wearable patch. It decodes 125 kb/s OOK at -50 dBm of available power and draws under 4 uW from a 1.2 V supply.
 
-The matched RF input drives a diode-connected NMOS envelope detector through a coupling MIM. A PMOS source biases the diode at 300 nA in weak inversion, and its drain falls by a fraction of a millivolt while the carrier is on. A replica detector with no RF input sits beside it. The two outputs drive the two inputs of a capacitively coupled amplifier through matched 2.4 pF capacitors, so that supply and bias drift of the detectors is common mode. The amplifier's feedback capacitors and PMOS pseudo-resistors around a symmetric OTA give about 34 dB of gain between roughly 100 Hz and 200 kHz. A hysteretic comparator with three static trim pins slices the amplifier output against the OTA's reference into the CMOS bit ``data``. A beta-multiplier reference biases the chain and holds it in reset for at least 1 ms after the bias is good.
+The matched RF input drives a diode-connected NMOS envelope detector through a coupling MIM. A PMOS source biases the diode at 300 nA in weak inversion, and its drain falls by a fraction of a millivolt while the carrier is on. A replica detector with no RF input sits beside it. The two outputs drive the two inputs of a capacitively coupled amplifier through matched 2.4 pF capacitors, so that supply and bias drift of the detectors is common mode. The amplifier's feedback capacitors and PMOS pseudo-resistors around a symmetric OTA give about 34 dB of gain between roughly 100 Hz and 200 kHz. A hysteretic comparator with three static trim pins slices the amplifier output against the OTA's reference into the CMOS bit ``data``, and after a strong 1 it lifts its falling trip for a few microseconds so that data falls early on out's return. A beta-multiplier reference biases the chain and holds it in reset for at least 1 ms after the bias is good.
 
 ::
 
@@ -545,7 +545,7 @@ The replica detector
    The original biased the detector's gate from a pin and fed a single-ended amplifier whose reference was also a pin. Denvo's replica detector drives the amplifier's other input through a matched capacitor, so the detectors' drift with supply, bias and temperature is common mode, and the macro needs no analog pin.
 
 The on-chip comparator with trim
-   The original had no comparator on chip. Denvo's comparator slices the amplifier output against vref with a PMOS pair whose in side is wider than its ref side, which sets the trip, into a mirror whose diode sits on the in side. Its hysteresis comes from a 1.5 um slice of the pair that sits on the in side while data is low and moves to the ref side while data is high, switched by the second stage and by data. Three binary-weighted slices on static pins move their width from the ref side to the in side to trim the threshold, whose error before trim is dominated by the OTA's and the comparator's own mismatch.
+   The original had no comparator on chip. Denvo's comparator slices the amplifier output against vref with a PMOS pair whose in side is wider than its ref side, which sets the trip, into a mirror whose diode sits on the in side. Its hysteresis comes from a 1.5 um slice of the pair that sits on the in side while data is low and moves to the ref side while data is high, switched by the second stage and by data. Three binary-weighted slices on static pins move their width from the ref side to the in side to trim the threshold, whose error before trim is dominated by the OTA's and the comparator's own mismatch. A small detector pair beside the main one sees out more than about 100 mV above vref after a strong 1 and, for about 4 us after it, switches two unit copies of the tail into the in-side diode. The falling trip then sits near 60 mV, so data falls early on out's return from a large swing, and at rest the lift carries no current.
 
 The data rate and the band
    The original's band of about 2 kHz suited a slow data rate, and its estimated sensitivity was -64.7 dBm with a 1.8 uW amplifier (section 4.3, "Noise figure and sensitivity"). At 125 kb/s the band is about a hundred times wider. Behind a square-law detector that much more noise power costs about 10 dB of sensitivity, and the model bench estimates -54.9 dBm here.

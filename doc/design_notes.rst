@@ -136,6 +136,17 @@ Shorter pseudo-resistors raise the lower edge at fast_hot
 More output current for the upper edge
    With the folded well on out, the first cut's OTA (0.8 uA tail, 1:1 mirrors) would have left slow_cold near 135 kHz by our estimate. The tail is now 0.6 uA and the NMOS copies have two fingers of the load, so out sees 1.5 times the transconductance for 0.2 uA more in all. ``band`` on the schematic gives 171.5 kHz at slow_cold, 214.7 kHz at tt and 272.7 kHz at fast_hot, and ``loop`` at least 107 degrees.
 
+A switched C3 kept the loop closed but loaded out when drawn
+   We built the plan's second change on the branch ``range``: C3, three 20 um MIM units a side, which a link switch puts in parallel with C2 while a carrier detector sees det more than about 30 mV below rep. The gain then falls to C1 / (C2 + C3) = 1.3, out stands about 320 mV above vref through a -20 dBm carrier instead of railing, and inn keeps its virtual ground. The plus side carries the same capacitor, switched to vref. At rest every switch has its gate at a rail and C3's free plate, x, rests at vref through a keeper. Five things came up, and the last two stop it from being merged.
+
+   * A keeper at zero gate drive (a 2u/2u PMOS with gate and well on x) left x undefined at slow_cold, and ``operating_point`` failed there in Newton, gmin and source stepping and the transient fallback, even with a guess for every node. Scratch copies with resistors in its place found the point with 10 Gohm and failed with 100 Gohm. The keeper became an NMOS whose gate is set from a copy of the bias through a diode on vref, and the operating point converged at the three corners.
+   * Moving the minus pseudo-resistor's gates and well from fb to vref while C3 was in pumped charge into inn. ``recovery`` (two 250 mV steps at det through the series probe, schematic, on the branch) left out 3.6 mV above its rest at tt and 7.7 mV at fast_hot. With only the chain's far end switched it gave -0.95 and -3.32 mV, and with no end switch -0.85 and -3.99 mV.
+   * Returning x to vref right after the carrier kicked out by C3/C2 = 45 times the loop's offset while C3 was in. ``rx_strong`` on the schematic left out 31.7 mV above its rest at tt and 15.2 mV at fast_hot, and at tt data rose again in the closing idle bit. A one-bit scratch run showed det back on rep within 6 us but vref 12 mV low at the carrier's start and 5 mV low at the release. With x left at its level, to return through the keeper, ``recovery`` gave +1.90, +0.45 and +0.37 mV at tt, fast_hot and slow_cold.
+   * Drawn, the switch strip adds 22 fF of wiring to fb, which is out, mostly where fb's tracks run beside vref's (9.3 fF) and end_minus's (3.8 fF) across the strip. ``band`` with the drawn amplifier (a scratch ``signoff run signoff/denvo.toml`` of the branch at b34fda9, stopped after its short benches) gave 146.2 kHz at slow_cold against the specification's 150 kHz, 184.0 kHz at tt and 238.9 kHz at fast_hot, against 162.0, 204.2 and 267.5 kHz without C3 in the CI run of f58f200.
+   * The keeper came out far stronger than its intended 5 Gohm: a scratch DC sweep of the keeper and its bias alone, from an ideal 50 nA PTAT source and an ideal vref, gave 0.6 Gohm at tt, 2.9 Gohm at slow_cold and 50 Mohm at fast_hot. Its 0.15 um width does not follow the 4 um diode it copies. At tt the two keepers gave 19 % of the noise variance at out in ``noise`` on the drawn branch, and out's noise rose from 3.66 to 3.97 mV rms.
+
+   The fix for both is in the drawing and the keeper's sizes: fb's link and end switches placed where fb enters the strip, and a keeper drawn as a unit of its own diode. Until then main keeps the amplifier without C3.
+
 Comparator
 ----------
 
@@ -156,6 +167,9 @@ A keeper on second widened the hysteresis
 
 Untrimmed parts at the threshold's ends
    The model at tt with both trips 7.47 mV low, the low end of the 200-sample spread, read 1320 of 20,000 bits wrong at -50 dBm, every one after an edge of noise, and with both trips 7.17 mV high it missed 4516 bits at -52 dBm against 118 at the nominal trip (``make ber``, doc/ber.rst). The datasheet gave no way to find a part's code. It now gives a trim procedure on the macro's pins, which counts data's rising edges with no carrier at each code and keeps the lowest code with at most 120 in 1 s. In the model's runs it picks the code nearest the nominal for a part at each end, and those parts then read every bit at -50 dBm.
+
+The falling trip lifts after a strong 1
+   After a long strong 1 out returns toward vref as one pole, and with a fixed falling trip of about 14 mV data fell only after tau ln(swing / trip) plus the starved first stage's own delay. The comparator now carries a small detector pair, its in side eight times its ref side, which raises strong once in stands about 100 mV above ref. strong discharges held at once, and held switches two unit copies of the tail into the in-side diode for about 4 us after strong falls. The falling trip then sits near 60 mV, and the diode never starves under a large input. At rest the switch is off and the copies carry nothing. The detector's 4 nA tail is all that the lift adds, and the rising trip at rest stays at 18.98 mV against 18.96 mV before (``comparator`` on the drawn block at tt). ``comparator`` on the drawn block at tt gives data's fall 2.54 us after a 300 mV bit that returns as a 1 us pole, at 23.7 mV of overdrive, against 4.67 us with the lift's switch tied off (the planted fault), and 2.67 us after a 40 mV bit, which does not set the lift.
 
 Bias
 ----

@@ -162,3 +162,73 @@ The drawn core was read again against the plan's next step, strong inputs and ma
      - medium
      - The strong-input row runs a short frame (idle, 1, 1, 0, idle) of about 20 minutes a run, and -10 dBm is a make target outside CI.
      - The CI run's time and each bench's time in the README.
+
+Review of the strong-input work
+-------------------------------
+
+The strong-input work was read again against the plan's revised section on range and recovery. Six faults came from that reading (G1 to G6), and a reading of that section against the built circuits found five more (H1 to H5). Figures are from the extracted core in the CI run named in README.md unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - decode_strong stood in signoff/pending as out of reach, but the three attempts were all clamps on out and on drain_ref, and they left both causes that the record names: a fixed falling trip, and inn's lost virtual ground, which charges the minus pseudo-resistor.
+     - high
+     - The comparator now lifts its falling trip after a strong 1 (doc/design_notes.rst, "The falling trip lifts after a strong 1"). The amplifier's switched C3 kept the loop closed on the branch ``range`` but, drawn, took band_high under the specification at slow_cold, so it is not merged (doc/design_notes.rst, "A switched C3 kept the loop closed but loaded out when drawn"). decode_strong is a plain pending row with its best figure, not out of reach. «G1»
+     - ``rx_strong`` at every corner in CI, project row decode_strong.
+   * - G2
+     - decode_corners kept 0.1 us of margin at -44 dBm at slow_cold, and another six-bit pattern read one bit wrong by the same stretch.
+     - high
+     - The receiver benches print fall_margin_us, the least over the frame of the sample after each falling edge of data less that edge, and project rows hold it to at least 2 us. «G2»
+     - ``rx_corners`` and ``rx_strong`` at every corner in CI, project rows fall_margin_corners and fall_margin_strong.
+   * - G3
+     - One strong frame left out 15 mV above vref at tt and 68 to 71 mV below it at the fast corners for milliseconds.
+     - high
+     - The project row strong_rest holds the rest within 3 mV at every corner. The switched C3 on the branch ``range`` brought ``recovery`` within 1.9 mV at the three corners on the schematic once C3's free plate was left to return through its keeper, but it is not merged (G1). «G3»
+     - ``rx_strong`` at every corner in CI, project row strong_rest; ``recovery`` outside CI.
+   * - G4
+     - The receiver benches averaged the supply over samples 245 carrier periods apart, so the carrier's supply current aliased into the power figures.
+     - medium
+     - The benches average the supply current over the simulator's own points. The old sampled figure was 32 % high on the -20 dBm frame and 1.6 % high on the -50 dBm pattern at tt (doc/design_notes.rst, "The sampled supply power aliased the carrier"), and the datasheet's strong-frame powers are replaced. «G4»
+     - ``rx_typ`` and ``rx_strong`` in CI, the power row.
+   * - G5
+     - The README's results paragraph was edited by hand after tools/results.tcl wrote it.
+     - low
+     - The results block holds only the table and the line naming its run, both written by tools/results.tcl. The prose around it sits outside the markers.
+     - A rerun of tools/results.tcl on the named run leaves the block unchanged.
+   * - G6
+     - tests/cases/fingers/extracted.spice said that Magic extracted it, which had not been checked.
+     - low
+     - The case is now written by a committed generator, named with its command in the case's first line.
+     - ``make test``.
+   * - H1
+     - The measured chain, the range parts and the wake-up mode's share came to 4.08 uW, over the power row.
+     - high
+     - The range parts are held to 0.1 uW at tt, so that the power row with them stays at 3.78 uW or under and leaves 0.2 uW for the wake-up mode. The comparator's lift adds its detector's 4 nA tail, about 5 nW. «H1»
+     - ``rx_typ`` at tt in CI, the power row.
+   * - H2
+     - No passive limiter keeps the loop closed without loading det at the sensitivity or raising the lower band edge.
+     - high
+     - The element is switched, as the branch ``range`` builds it: at rest every switch of C3 has its gate at a rail and C3 adds no conductance across C2, and a carrier detector on det against rep closes the link within 0.5 us of a carrier at -20 dBm, so data stays high for the whole carrier. Its keeper came out between 50 Mohm and 2.9 Gohm over the corners instead of 5 Gohm, which is next to fix with its drawing.
+     - ``band`` at fast_hot in CI, project row band_low; ``rx_strong``.
+   * - H3
+     - A fall margin of 1.5 us leaves a 10 % fast bit clock sampling the 0 of 110 before data falls.
+     - medium
+     - The fall-margin rows hold 2 us.
+     - fall_margin_corners and fall_margin_strong.
+   * - H4
+     - A 200-sample target of 8.5 mV lets a fresh 30-sample draw pass 10 mV about one time in six, and a lift on vref would move out with it.
+     - medium
+     - The lift acts inside the comparator and carries no current at rest. The 200-sample target is 7.7 mV. «H4»
+     - ``make mismatch`` after each change, doc/mismatch.rst.
+   * - H5
+     - A sensitivity target of -54.9 dBm was met by 0.00 dB.
+     - low
+     - The target is -54.7 dBm or better, and the stretch row stays the goal. «H5»
+     - The model bench in CI.
