@@ -91,10 +91,9 @@ The table holds every row of the specification and of the project, one line for 
 
 * extracted core: the detector pair, the amplifier and the comparator from their extracted netlists (C only, fingers joined), the bias block from its schematic,
 * extracted: a drawn block alone in its own configuration, from its extracted netlist,
-* schematic: every block from its schematic, with the same board,
 * model: the real-number model, with its parameters from extracted-core runs at the same corner.
 
-Sensitivity is an estimate, because ngspice devices are silent in transient. The model bench integrates the .noise output density over the measured band and finds the input power at which the model's noise-free swing reaches 10 dB of SNR. The board's inductor is tuned for the drawn detector pair's input capacitance, so the schematic view runs its RF benches slightly off resonance.
+Sensitivity is an estimate, because ngspice devices are silent in transient. The model bench integrates the .noise output density over the measured band and finds the input power at which the model's noise-free swing reaches 10 dB of SNR. The schematic view, from a run outside CI on the sources of f58f200, is not repeated here, since the comparator has changed since.
 
 .. RESULTS: written by tools/results.tcl
 
@@ -112,27 +111,13 @@ Sensitivity is an estimate, because ngspice devices are silent in transient. The
      - at most 4.0
      - uW
      - extracted core
-     - 3.684
-     -
-     -
-   * - power
-     - at most 4.0
-     - uW
-     - schematic
-     - 3.518
+     - 3.632
      -
      -
    * - decode_typ
      - at most 0
      - bits
      - extracted core
-     - 0
-     -
-     -
-   * - decode_typ
-     - at most 0
-     - bits
-     - schematic
      - 0
      -
      -
@@ -143,174 +128,139 @@ Sensitivity is an estimate, because ngspice devices are silent in transient. The
      - 0
      - 0
      - 0
-   * - decode_corners
-     - at most 0
-     - bits
-     - schematic
-     - 0
-     - 0
-     - 0
    * - band_low
      - at most 1000
      - Hz
      - extracted core
-     - 105
-     - 31.65
-     - 600
-   * - band_low
-     - at most 1000
-     - Hz
-     - schematic
-     - 137.8
-     - 39.9
-     - 754.2
+     - 104.9
+     - 31.56
+     - 600.8
    * - band_high
      - at least 150
      - kHz
      - extracted core
-     - 204.2
-     - 162
-     - 267.5
-   * - band_high
-     - at least 150
-     - kHz
-     - schematic
-     - 223.1
-     - 176.4
-     - 295.9
+     - 200.4
+     - 159.2
+     - 260.8
    * - phase_margin
      - at least 60
      - deg
      - extracted core
-     - 107.1
-     - 109.9
-     - 102.6
-   * - phase_margin
-     - at least 60
-     - deg
-     - schematic
-     - 112.7
-     - 115.7
-     - 107.3
+     - 106.3
+     - 109
+     - 102
    * - startup
      - at most 100
      - us
      - extracted core
-     - 26.63
-     - 33.68
-     - 45.99
-   * - startup
-     - at most 100
-     - us
-     - schematic
-     - 26.59
-     - 33.67
-     - 45.4
+     - 26.66
+     - 33.69
+     - 46.03
    * - threshold_error
      - at least -10, at most 10
      - mV
      - extracted core
-     - -9.852 to 9.643
-     -
-     -
-   * - threshold_error
-     - at least -10, at most 10
-     - mV
-     - schematic
-     - -8.059 to 6.283
+     - -6.818 to 6.22
      -
      -
    * - threshold_trimmed
      - at least -5, at most 5 (stretch)
      - mV
      - extracted core
-     - -2.46 to 1.913
-     -
-     -
-   * - threshold_trimmed
-     - at least -5, at most 5 (stretch)
-     - mV
-     - schematic
-     - -2.496 to 2.37
+     - -2.132 to 2.48
      -
      -
    * - sensitivity
      - at most -50
      - dBm
      - model
-     - -54.9
+     - -54.92
      -
      -
    * - sensitivity_stretch
      - at most -55 (stretch)
      - dBm
      - model
-     - -54.9
+     - -54.92
      -
      -
    * - model_agreement
      - at least -1.5, at most 1.5
      - dB
      - model
-     - 0.03941
-     - -0.02132
-     - 0.04326
+     - 0.04317
+     - -0.01457
+     - 0.0493
    * - powerup_quiet
      - at most 0
      - edges
-     - extracted core
-     - 0
-     - 0
-     - 0
-   * - powerup_quiet
-     - at most 0
-     - edges
-     - schematic
-     - 0
-     - 0
-     - 0
+     - none
+     - no value
+     -
+     -
    * - comparator_fall
      - at most 1.0
      - us
      - extracted core
-     - 0.58
-     - 0.617
-     - 0.595
-   * - comparator_fall
-     - at most 1.0
+     - 0.416
+     - 0.49
+     - 0.387
+   * - comparator_lift
+     - at most 3.5
      - us
-     - schematic
-     - 0.266
-     - 0.249
-     - 0.288
-   * - powerup_settled
-     - at most 5
-     - mV
      - extracted core
-     - 2.163
-     - 3.43
-     - 1.11
+     - 2.544
+     - 2.807
+     - 2.365
    * - powerup_settled
      - at most 5
      - mV
-     - schematic
-     - 2.147
-     - 1.654
-     - 1.241
+     - none
+     - no value
+     -
+     -
    * - decode_strong
      - at most 0
      - bits
      - extracted core
-     - 2
-     - 2
-     - 0
-   * - decode_strong
-     - at most 0
-     - bits
-     - schematic
      - 0
      - 1
      - 0
+   * - fall_margin_corners
+     - at least 2.0
+     - us
+     - extracted core
+     - 2.907
+     - 2.341
+     - 3.277
+   * - fall_margin_strong
+     - at least 2.0
+     - us
+     - extracted core
+     - 0.5204
+     - 7.698
+     - 2.199
+   * - strong_rest
+     - at least -3, at most 3
+     - mV
+     - extracted core
+     - 13.98
+     - 11.33
+     - -72.31
+   * - power_budget
+     - at most 3.78
+     - uW
+     - extracted core
+     - 3.632
+     -
+     -
+   * - sensitivity_margin
+     - at most -54.7
+     - dBm
+     - model
+     - -54.92
+     -
+     -
    * - det_resistance
      - at least 100, at most 150
      - kohm
@@ -329,11 +279,11 @@ Sensitivity is an estimate, because ngspice devices are silent in transient. The
      - at least 14, at most 23
      - mV
      - extracted
-     - 18.96
-     - 17.27
-     - 18.4
+     - 18.98
+     - 17.29
+     - 18.48
 
-From the views extracted core, extracted and model in `.ci/run` on a clean clone of commit f58f200 (README.md), and the view schematic from `signoff sim signoff/denvo.toml rx_typ rx_corners rx_strong band loop startup threshold trim powerup comparator --schematic -j 6` outside CI, on the sources of f58f200. The comparator bench now keeps its step short at data's edge, so its schematic run at fast_hot goes through the trim-code sweep, and comparator_fall has a schematic line at every corner.
+From `.ci/run` on a clean clone of commit b00c99b (README.md), which exited 1: powerup stopped at fast_hot.
 
 .. END OF RESULTS
 
@@ -352,35 +302,38 @@ These figures are reported and bound by no row. Each names its run. The chain ru
      - -31.6 dB
      - rx_typ in the CI run named under Results
    * - area of the drawn detector pair, amplifier and comparator
-     - 9438.5, 9576 and 1194 um^2
+     - 9438.5, 9576 and 2474.3 um^2
      - the block configurations in the same CI run
    * - swing at out, -50 dBm at tt and -44 dBm at tt, slow_cold and fast_hot
-     - 35.5, then 139.7, 161.3 and 115.2 mV
+     - 35.5, then 137.8, 158.9 and 114.1 mV
      - rx_typ and rx_corners in the same CI run
    * - out's rest level against vref before and after the -44 dBm frame
-     - 0.49 and 2.69 mV at tt, -0.13 and 1.78 mV at slow_cold, 0.81 and 1.36 mV at fast_hot
+     - 0.47 and 2.62 mV at tt, 0.18 and 2.05 mV at slow_cold, 0.82 and 1.31 mV at fast_hot
      - rx_corners in the same CI run
    * - estimated sensitivity at slow_cold and fast_hot
-     - -55.55 and -53.97 dBm
+     - -55.56 and -54.00 dBm
      - the model bench in the same CI run
+   * - comparator's fall after a 300 mV and a 40 mV bit, tt, slow_cold and fast_hot
+     - 2.54 and 2.67 us, 2.81 and 3.12 us, 2.37 and 2.37 us
+     - comparator in the same CI run
    * - comparator rising trip for trim codes 000 to 111, tt
-     - 8.75, 11.25, 13.78, 16.35, 18.96, 21.65, 24.41 and 27.26 mV above ref
+     - 8.77, 11.26, 13.79, 16.37, 18.98, 21.67, 24.43 and 27.28 mV above ref
      - comparator in the same CI run, the comparator alone on the bias block
    * - threshold error, 3 sigma of 200 samples on another seed set
-     - -7.47 to 7.17 mV
+     - -7.19 to 6.80 mV
      - ``make mismatch``, doc/mismatch.rst
    * - band, loop, startup and comparator rows at the four crossing corners
      - met
      - ``make crossings``, doc/crossings.rst
    * - largest input decoded, short frame of two 1 bits and a 0
-     - -40 dBm at tt (one error at -30 dBm), under -40 dBm at slow_cold (one error at -40 dBm), -20 dBm at fast_hot, fast_hot_low and fast_hot_wcs; the six-bit pattern decodes at -44 dBm at every corner
-     - ``rx_strong`` in the CI run named under Results and at the crossings (``make crossings-strong``), copies of its deck at -30 and -40 dBm, ``rx_corners``, doc/crossings.rst
+     - -20 dBm at tt and fast_hot; at slow_cold the -20 dBm frame reads one bit wrong; the six-bit pattern decodes at -44 dBm at every corner
+     - ``rx_strong`` and ``rx_corners`` in the CI run named under Results; the crossings and the copies at -30 and -40 dBm in doc/crossings.rst predate the comparator's lift
    * - the short frame at -10 dBm, tt
      - runs through, 2 bit errors, out 27 mV above vref at the end, 2.92 uW
      - ``make overload``, doc/crossings.rst
    * - supply power on the short frame at -20 dBm
-     - 4.69 uW at tt, 3.54 uW at slow_cold and 6.58 uW at fast_hot, 3.79 to 5.91 uW at the crossings; 1.42, 0.20 and 3.36 uW on the schematic
-     - ``rx_strong`` in the CI run named under Results, ``make crossings-strong``, the schematic run under Results, doc/crossings.rst
+     - 3.69 uW at tt, 2.43 uW at slow_cold and 5.69 uW at fast_hot, averaged over the simulator's own points. The figures given here before came from samples 100 ns apart, which alias the carrier, and ran 1.1 uW high at tt (doc/design_notes.rst, "The sampled supply power aliased the carrier"). The crossings' and the schematic's figures were sampled the same way and are withdrawn until those runs are repeated.
+     - ``rx_strong`` in the CI run named under Results
    * - bit-error rate of the model at tt
      - below 1e-3 from -51 dBm
      - ``make ber``, doc/ber.rst

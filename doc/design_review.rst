@@ -180,22 +180,22 @@ The strong-input work was read again against the plan's revised section on range
    * - G1
      - decode_strong stood in signoff/pending as out of reach, but the three attempts were all clamps on out and on drain_ref, and they left both causes that the record names: a fixed falling trip, and inn's lost virtual ground, which charges the minus pseudo-resistor.
      - high
-     - The comparator now lifts its falling trip after a strong 1 (doc/design_notes.rst, "The falling trip lifts after a strong 1"). The amplifier's switched C3 kept the loop closed on the branch ``range`` but, drawn, took band_high under the specification at slow_cold, so it is not merged (doc/design_notes.rst, "A switched C3 kept the loop closed but loaded out when drawn"). decode_strong is a plain pending row with its best figure, not out of reach. «G1»
-     - ``rx_strong`` at every corner in CI, project row decode_strong.
+     - The comparator now lifts its falling trip after a strong 1 (doc/design_notes.rst, "The falling trip lifts after a strong 1"). The amplifier's switched C3 kept the loop closed on the branch ``range`` but, drawn, took band_high under the specification at slow_cold, so it is not merged (doc/design_notes.rst, "A switched C3 kept the loop closed but loaded out when drawn"). decode_strong is a plain pending row with its best figure, not out of reach. In the CI run the frame reads without error at tt and fast_hot and with one error at slow_cold, against two at tt and at slow_cold before the lift.
+     - ``rx_strong`` at every corner in CI, project row decode_strong, listed in signoff/pending.
    * - G2
      - decode_corners kept 0.1 us of margin at -44 dBm at slow_cold, and another six-bit pattern read one bit wrong by the same stretch.
      - high
-     - The receiver benches print fall_margin_us, the least over the frame of the sample after each falling edge of data less that edge, and project rows hold it to at least 2 us. «G2»
-     - ``rx_corners`` and ``rx_strong`` at every corner in CI, project rows fall_margin_corners and fall_margin_strong.
+     - The receiver benches print fall_margin_us, the least over the frame of the sample after each falling edge of data less that edge, and project rows hold it to at least 2 us. With the lift the -44 dBm pattern keeps 2.91, 2.34 and 3.28 us at tt, slow_cold and fast_hot, against 0.1 us at slow_cold before. The -20 dBm frame keeps 0.52 us at tt and 2.20 us at fast_hot, and at slow_cold data falls after the 0 bit's sample, so fall_margin_strong is pending.
+     - ``rx_corners`` and ``rx_strong`` at every corner in CI, project rows fall_margin_corners and fall_margin_strong, the second listed in signoff/pending.
    * - G3
      - One strong frame left out 15 mV above vref at tt and 68 to 71 mV below it at the fast corners for milliseconds.
      - high
-     - The project row strong_rest holds the rest within 3 mV at every corner. The switched C3 on the branch ``range`` brought ``recovery`` within 1.9 mV at the three corners on the schematic once C3's free plate was left to return through its keeper, but it is not merged (G1). «G3»
-     - ``rx_strong`` at every corner in CI, project row strong_rest; ``recovery`` outside CI.
+     - The project row strong_rest holds the rest within 3 mV at every corner. The switched C3 on the branch ``range`` brought ``recovery`` within 1.9 mV at the three corners on the schematic once C3's free plate was left to return through its keeper, but it is not merged (G1). In the CI run out rests 13.98 mV above its earlier rest at tt, 11.33 mV at slow_cold and 72.31 mV below it at fast_hot, so strong_rest is pending.
+     - ``rx_strong`` at every corner in CI, project row strong_rest, listed in signoff/pending; ``recovery`` on the branch ``range``.
    * - G4
      - The receiver benches averaged the supply over samples 245 carrier periods apart, so the carrier's supply current aliased into the power figures.
      - medium
-     - The benches average the supply current over the simulator's own points. The old sampled figure was 32 % high on the -20 dBm frame and 1.6 % high on the -50 dBm pattern at tt (doc/design_notes.rst, "The sampled supply power aliased the carrier"), and the datasheet's strong-frame powers are replaced. «G4»
+     - The benches average the supply current over the simulator's own points. The old sampled figure was 32 % high on the -20 dBm frame and 1.6 % high on the -50 dBm pattern at tt (doc/design_notes.rst, "The sampled supply power aliased the carrier"), and the datasheet's strong-frame powers are replaced. ``rx_strong`` now gives 3.69 uW at tt and ``rx_typ`` 3.632 uW.
      - ``rx_typ`` and ``rx_strong`` in CI, the power row.
    * - G5
      - The README's results paragraph was edited by hand after tools/results.tcl wrote it.
@@ -210,8 +210,8 @@ The strong-input work was read again against the plan's revised section on range
    * - H1
      - The measured chain, the range parts and the wake-up mode's share came to 4.08 uW, over the power row.
      - high
-     - The range parts are held to 0.1 uW at tt, so that the power row with them stays at 3.78 uW or under and leaves 0.2 uW for the wake-up mode. The comparator's lift adds its detector's 4 nA tail, about 5 nW. «H1»
-     - ``rx_typ`` at tt in CI, the power row.
+     - The range parts are held to 0.1 uW at tt, so that the power row with them stays at 3.78 uW or under and leaves 0.2 uW for the wake-up mode. The comparator's lift adds its detector's 4 nA tail, about 5 nW. ``rx_typ`` gives 3.632 uW at tt in the CI run, and project row power_budget holds the 3.78 uW.
+     - ``rx_typ`` at tt in CI, the power row and project row power_budget.
    * - H2
      - No passive limiter keeps the loop closed without loading det at the sensitivity or raising the lower band edge.
      - high
@@ -225,10 +225,10 @@ The strong-input work was read again against the plan's revised section on range
    * - H4
      - A 200-sample target of 8.5 mV lets a fresh 30-sample draw pass 10 mV about one time in six, and a lift on vref would move out with it.
      - medium
-     - The lift acts inside the comparator and carries no current at rest. The 200-sample target is 7.7 mV. «H4»
+     - The lift acts inside the comparator and carries no current at rest. The 200-sample target is 7.7 mV. 200 samples with the lift give -7.19 to 6.80 mV (doc/mismatch.rst).
      - ``make mismatch`` after each change, doc/mismatch.rst.
    * - H5
      - A sensitivity target of -54.9 dBm was met by 0.00 dB.
      - low
-     - The target is -54.7 dBm or better, and the stretch row stays the goal. «H5»
-     - The model bench in CI.
+     - The target is -54.7 dBm or better, and the stretch row stays the goal. The model bench gives -54.92 dBm at tt in the CI run, and project row sensitivity_margin holds the -54.7 dBm.
+     - The model bench in CI, project row sensitivity_margin.

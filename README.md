@@ -21,33 +21,41 @@ The pins with their legal levels, the operating conditions, every row's result p
 
 The table below is written by `tools/results.tcl` from the spec/values.csv of the CI run named under it, one line a row and view. The view "extracted core" is a run with the detector pair, the amplifier and the comparator simulated from their extracted netlists (C only, fingers joined) and the bias block from its schematic, which signoff's values.csv calls "schematic". The view "model" is the real-number model, with its parameters taken from such runs at the same corner. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives).
 
-Sensitivity is an estimate. ngspice devices are silent in transient, so the model bench integrates the .noise output density over the measured band and finds the input power at which the model's noise-free swing reaches 10 dB of SNR. The stretch row's -55 dBm is missed by 0.1 dB and stands in signoff/pending. A detector pair that met it on the model bench stretched the 1 bits past decode_corners at slow_cold and was taken back (doc/design_notes.rst).
+Sensitivity is an estimate. ngspice devices are silent in transient, so the model bench integrates the .noise output density over the measured band and finds the input power at which the model's noise-free swing reaches 10 dB of SNR. The stretch row's -55 dBm is missed by 0.08 dB and stands in signoff/pending.
 
 <!-- RESULTS: written by tools/results.tcl -->
 | row | limit | unit | view | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| power | at most 4.0 | uW | extracted core | 3.684 |  |  |
+| power | at most 4.0 | uW | extracted core | 3.632 |  |  |
 | decode_typ | at most 0 | bits | extracted core | 0 |  |  |
 | decode_corners | at most 0 | bits | extracted core | 0 | 0 | 0 |
-| band_low | at most 1000 | Hz | extracted core | 105 | 31.65 | 600 |
-| band_high | at least 150 | kHz | extracted core | 204.2 | 162 | 267.5 |
-| phase_margin | at least 60 | deg | extracted core | 107.1 | 109.9 | 102.6 |
-| startup | at most 100 | us | extracted core | 26.63 | 33.68 | 45.99 |
-| threshold_error | at least -10, at most 10 | mV | extracted core | -9.852 to 9.643 |  |  |
-| threshold_trimmed | at least -5, at most 5 (stretch) | mV | extracted core | -2.46 to 1.913 |  |  |
-| sensitivity | at most -50 | dBm | model | -54.9 |  |  |
-| sensitivity_stretch | at most -55 (stretch) | dBm | model | -54.9 |  |  |
-| model_agreement | at least -1.5, at most 1.5 | dB | model | 0.03941 | -0.02132 | 0.04326 |
-| powerup_quiet | at most 0 | edges | extracted core | 0 | 0 | 0 |
-| comparator_fall | at most 1.0 | us | extracted core | 0.58 | 0.617 | 0.595 |
-| powerup_settled | at most 5 | mV | extracted core | 2.163 | 3.43 | 1.11 |
-| decode_strong | at most 0 | bits | extracted core | 2 | 2 | 0 |
+| band_low | at most 1000 | Hz | extracted core | 104.9 | 31.56 | 600.8 |
+| band_high | at least 150 | kHz | extracted core | 200.4 | 159.2 | 260.8 |
+| phase_margin | at least 60 | deg | extracted core | 106.3 | 109 | 102 |
+| startup | at most 100 | us | extracted core | 26.66 | 33.69 | 46.03 |
+| threshold_error | at least -10, at most 10 | mV | extracted core | -6.818 to 6.22 |  |  |
+| threshold_trimmed | at least -5, at most 5 (stretch) | mV | extracted core | -2.132 to 2.48 |  |  |
+| sensitivity | at most -50 | dBm | model | -54.92 |  |  |
+| sensitivity_stretch | at most -55 (stretch) | dBm | model | -54.92 |  |  |
+| model_agreement | at least -1.5, at most 1.5 | dB | model | 0.04317 | -0.01457 | 0.0493 |
+| powerup_quiet | at most 0 | edges | none | no value |  |  |
+| comparator_fall | at most 1.0 | us | extracted core | 0.416 | 0.49 | 0.387 |
+| comparator_lift | at most 3.5 | us | extracted core | 2.544 | 2.807 | 2.365 |
+| powerup_settled | at most 5 | mV | none | no value |  |  |
+| decode_strong | at most 0 | bits | extracted core | 0 | 1 | 0 |
+| fall_margin_corners | at least 2.0 | us | extracted core | 2.907 | 2.341 | 3.277 |
+| fall_margin_strong | at least 2.0 | us | extracted core | 0.5204 | 7.698 | 2.199 |
+| strong_rest | at least -3, at most 3 | mV | extracted core | 13.98 | 11.33 | -72.31 |
+| power_budget | at most 3.78 | uW | extracted core | 3.632 |  |  |
+| sensitivity_margin | at most -54.7 | dBm | model | -54.92 |  |  |
 
-From `.ci/run` on a clean clone of commit f58f200 in /tmp with an empty HOME, which exited 0 in 3754 s. A second run on a clean clone of d244fce, which only writes the noise-table test's cases at run time, exited 0 in 3526 s with the same values and verdicts. signoff/denvo.toml ended SIGNOFF OPEN with only decode_strong open, which signoff/pending lists as out of reach, and the three block configurations ended SIGNOFF PASS. No ../shared stood beside that clone, so its lock checks were not applicable. The circuits are those of e68cc1a, and every row gives the figure of the CI run of e68cc1a except comparator_fall, whose bench now keeps its step short at data's edge, and the new decode_strong.
+From `.ci/run` on a clean clone of commit b00c99b in /tmp with an empty HOME, which exited 1 in 4406 s.
 
 <!-- END OF RESULTS -->
 
-decode_strong is the project's row for a short frame at -20 dBm. It is missed at tt and slow_cold and stands in signoff/pending as out of reach after three recorded attempts (doc/design_notes.rst). The commits after f58f200 change README.md, files in doc/, the reasons in signoff/pending and one test. S11, the areas, the bit-error curve, the results of the runs outside CI and the schematic view of each row are in doc/datasheet.rst.
+decode_strong, fall_margin_strong and strong_rest are the project's rows for the short frame at -20 dBm. With the comparator's lift the frame decodes at tt and fast_hot and reads one bit wrong at slow_cold. The three rows stand in signoff/pending as pending rows with their best figures, not as out of reach: the second half of the fix, a switched capacitor that keeps the amplifier's loop closed, works on the schematic but its drawing took band_high below the specification at slow_cold, so it waits on the branch `range` (doc/design_notes.rst, "A switched C3 kept the loop closed but loaded out when drawn").
+
+In that CI run `powerup` stopped at fast_hot on a time step too small at rf, 1.51 ms into its run, as the release of rst stopped it before (doc/design_notes.rst, "The release of rst stopped the power-up run"), so powerup_quiet and powerup_settled had no value and signoff/denvo.toml ended SIGNOFF FAIL with that error and the three pending rows above. The three block configurations ended SIGNOFF PASS. No ../shared stood beside that clone, so its lock checks were not applicable. CI has not been run again since. S11, the areas, the bit-error curve and the results of the runs outside CI are in doc/datasheet.rst.
 
 ## Running it
 
@@ -117,14 +125,14 @@ The times below are wall-clock times of each run folder in the CI run named unde
 
 | bench | runs | longest run |
 |---|---|---|
-| rx_typ, rx_corners | 4 | 34.6 min |
-| rx_strong | 3 | 32.6 min |
-| model | 3 | 19.1 min, of which the transistor reference (idle bit, one 1 bit, idle bit at -50 dBm) took 11.9 min and 717 s of CPU at tt, the -56 dBm conversion run 6.6 min and the leaves 0.5 min |
-| powerup | 3 | 8.0 min |
-| comparator | 3 | 4.0 min |
-| trim | 30 | 54 s |
-| startup | 3 | 28 s |
-| threshold | 30 | 9 s |
-| band, loop | 6 | 2 s |
+| rx_typ, rx_corners | 4 | 35.6 min |
+| rx_strong | 3 | 33.6 min |
+| model | 3 | 19.7 min |
+| powerup | 3 | 7.6 min, with the run at fast_hot stopped at 1.5 ms |
+| comparator | 3 | 4.6 min |
+| trim | 30 | 60 s |
+| startup | 3 | 30 s |
+| threshold | 30 | 12 s |
+| band, loop | 6 | under 3 s |
 
-The whole of `.ci/run` took 3754 s. For its last 20 minutes, when only the three rx_strong runs were left, a schematic run of the benches used six more cores beside it, so those runs shared the machine. The run of d244fce, with nothing else running, took 3526 s. Each bench's time-out in signoff/denvo.toml is at least twice its longest run here. On a quiet machine the transistor reference took 610 s of CPU at tt, in the first run of the characterisation at tt outside CI.
+The whole of `.ci/run` took 4406 s. Each bench's time-out in signoff/denvo.toml is at least twice its longest run here.
