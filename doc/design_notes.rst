@@ -273,7 +273,7 @@ The power-up stalls are the release of rst
    Scratch copies of ``powerup`` at fast_hot without ``trtol=1`` stop as before and name rf, under gear with 100 us steps at 1.0965 ms on the fast ramp and with 20 us steps at 1.5178 ms on the slow ramp. At the last accepted point rst is still high and the bias block's timer node is about to pass the detect inverter's threshold. The next step, a whole 100 or 20 us, has to hold the flip of detect and release and the fall of rst. The iterates swing detect and release around their latch, and the amplifier and comparator nodes run off to thousands of volts. On the 100 us step they were still finite after 100 iterations, the 12.5 us retry started from there and failed, the next reached NaN, and every later retry started from NaN. On the 20 us step they reached NaN at the 77th iterate. This is the comparator's mechanism at another event. rf is node 2 of the matrix, after vdd, which the supply holds. No transistor terminal sits on rf, so the trace cannot show it moving, and we infer that it follows the detector's nodes through the input MIM. A copy cut at 3 ms under gear with 20 us steps went through the fast ramp.
 
 The lift brought back the power-up stall at fast_hot
-   The CI run of b00c99b, the first with the comparator's lift in the chain, stopped ``powerup`` at fast_hot on a time step too small at rf, 1.513 ms into its run, as rst was released. That is the collapse of "The release of rst stopped the power-up run" with the comparator's new nodes in the matrix. A scratch ``signoff sim`` of the bench at fast_hot with a 14 us step limit instead of 20 us stopped at 1.532 ms and named ``ibias_det``, so a shorter step only moves the stop, as it did for the comparator bench. The deck is unchanged and the stall is open.
+   The CI run of b00c99b, the first with the comparator's lift in the chain, stopped ``powerup`` at fast_hot on a time step too small at rf, 1.513 ms into its run, as rst was released. That is the collapse of "The release of rst stopped the power-up run" with the comparator's new nodes in the matrix. A scratch ``signoff sim`` of the bench at fast_hot with a 14 us step limit instead of 20 us stopped at 1.532 ms and named ``ibias_det``, and with a 10 us limit the same run went through both ramps in 12.9 min, with no false edge and out within 1.10 mV of vref. One run that goes through is too few to call a cure, since a 14 us limit only moved the stop, as small changes did for the comparator bench. The deck is unchanged until the other corners and a CI run have been made with the shorter limit, and the stall is open.
 
 The receiver's stall did not come back in a cut copy
    ``rx_typ`` at tt stopped in one CI run at 19.8 us at the board node, as data fell with the carrier off, and ``bench/rx_chain.inc`` has limited its step to 2 ns since then. We cut the deck at 22 us without the limit, once on the present netlists and once on those of commit 10a5c46, the last without the limit, with its blocks extracted again. Both ran through to 22 us under trap, with steps of up to 100 ns after the carrier stopped, and data fell at 20.39 and 20.40 us rather than 19.8 us. So neither is the circuit that stopped, and the cut copy of "The receiver run stopped after a 1 bit", which stopped at the same point, could not be made again. That stall is not traced. board is node 4 of the matrix, after three nodes that sources hold, so it is the first free node as bias_n and rf are above, and we infer that the same collapse would name it. The 2 ns limit stays, since we cannot show the stall gone without it, and it costs 1.8 % more points in the 10a5c46 copy.
