@@ -121,7 +121,7 @@ Results
 
 Every row holds at every crossing. The narrowest margin is the amplifier's tail at slow_cold_bcs, where 73 mV remain across the tail source against 107 mV at slow_cold; the band is 212 kHz there.
 
-The start-up figure is the worse of the two ramps, and on the 1 ms ramp the bias is within 10 % of its final value when the ramp ends at every crossing. At fast_hot_low rst is released 986 us after the 1 us ramp, the shortest hold of all corners. ``powerup``, which checks that rst outlasts the 1 ms ramp, was not run at the crossings.
+The start-up figure is the worse of the two ramps, and on the 1 ms ramp the bias is within 10 % of its final value when the ramp ends at every crossing. At fast_hot_low rst is released 986 us after the 1 us ramp, the shortest hold of all corners. ``powerup`` was not run at the crossings.
 
 Failures met
 ------------

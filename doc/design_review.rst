@@ -60,7 +60,7 @@ The plan was reviewed before design work by readers who had no part in it, worki
    * - P1
      - Slow supply ramp with no carrier. The bias is good halfway up a 1 ms ramp, so a 50 us delay releases rst near 0.76 V while the OTA is still starved. The rest of the ramp lifts out by about 40 mV against an 18 mV trip, and data sticks high until the pseudo-resistors recover.
      - high
-     - rst is held for at least 1 ms after the bias is good at the fastest corner, so it outlasts a 1 ms ramp. ``powerup`` runs both ramps and judges out from 300 us after the release of rst.
+     - A reset timer holds rst after the bias is good (I1). ``powerup`` runs both ramps and judges out from 300 us after the release of rst.
      - ``powerup`` at every corner, both ramps.
 
 Review of the first cut
@@ -166,7 +166,7 @@ The drawn core was read again against the plan's next step, strong inputs and ma
 Review of the strong-input work
 -------------------------------
 
-The strong-input work was read again against the plan's revised section on range and recovery. Six faults came from that reading (G1 to G6), and a reading of that section against the built circuits found five more (H1 to H5). Figures are from the extracted core in the CI run named in README.md unless they say otherwise.
+The strong-input work was read again against the plan's revised section on range and recovery. Six faults came from that reading (G1 to G6), and a reading of that section against the built circuits found five more (H1 to H5). Runs of a supply drop and a slow ramp outside the benches found one more, in the documents (I1). Figures are from the extracted core in the CI run named in README.md unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +232,8 @@ The strong-input work was read again against the plan's revised section on range
      - low
      - The target is -54.7 dBm or better, and the stretch row stays the goal. The model bench gives -54.92 dBm at tt in the CI run, and project row sensitivity_margin holds the -54.7 dBm.
      - The model bench in CI, project row sensitivity_margin.
+   * - I1
+     - README and datasheet promised reset at every start and a 1 ms hold after the bias, which a 20 us drop to 0 V at slow_cold and a 1 ms ramp break.
+     - medium
+     - Both now name its conditions.
+     - Not built.
