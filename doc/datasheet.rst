@@ -6,7 +6,7 @@ Design
 
 Denvo is a 2.45 GHz on-off-keyed wake-up receiver, built as a hard macro on IHP SG13G2 for the always-on radio of a wearable patch. It decodes 125 kb/s OOK at -50 dBm of available power and draws under 4 uW from a 1.2 V supply.
 
-The matched RF input drives a diode-connected NMOS envelope detector through a coupling MIM. A PMOS source biases the diode at 300 nA in weak inversion, and its drain falls by a fraction of a millivolt while the carrier is on. A replica detector with no RF input sits beside it. The two outputs drive the two inputs of a capacitively coupled amplifier through matched 2.4 pF capacitors, so that supply and bias drift of the detectors is common mode. The amplifier's feedback capacitors and PMOS pseudo-resistors around a symmetric OTA give about 34 dB of gain between roughly 100 Hz and 200 kHz. A hysteretic comparator with three static trim pins slices the amplifier output against the OTA's reference into the CMOS bit ``data``, and after a strong 1 it lifts its falling trip for a few microseconds so that data falls early on out's return. A beta-multiplier reference biases the chain and holds it in reset after a power-up from a discharged supply until its timer has charged. The timer charges during the supply ramp, so on a 1 ms ramp at fast_hot the release comes less than 1 ms after the bias is good. A supply that drops to 0 V for 20 us and returns does not reset the macro at slow_cold, and data then goes high with no carrier.
+The matched RF input drives a diode-connected NMOS envelope detector through a coupling MIM. A PMOS source biases the diode at 300 nA in weak inversion, and its drain falls by a fraction of a millivolt while the carrier is on. A replica detector with no RF input sits beside it. The two outputs drive the two inputs of a capacitively coupled amplifier through matched 2.4 pF capacitors, so that supply and bias drift of the detectors is common mode. The amplifier's feedback capacitors and PMOS pseudo-resistors around a symmetric OTA give about 34 dB of gain between roughly 100 Hz and 200 kHz. A hysteretic comparator with three static trim pins slices the amplifier output against the OTA's reference into the CMOS bit ``data``, and after a strong 1 it lifts its falling trip for a few microseconds so that data falls early on out's return. A beta-multiplier reference biases the chain and holds it in reset after a power-up from a discharged supply until its timer has charged. The timer charges during the supply ramp, so on a 1 ms ramp at fast_hot the release comes less than 1 ms after the bias is good. A supply that drops to 0 V for 20 us and returns does not reset the macro at slow_cold, and data then goes high with no carrier. Both cases come from runs of the extracted core outside the project's benches, and no bench covers them (doc/design_review.rst, I1).
 
 ::
 

@@ -166,7 +166,7 @@ The drawn core was read again against the plan's next step, strong inputs and ma
 Review of the strong-input work
 -------------------------------
 
-The strong-input work was read again against the plan's revised section on range and recovery. Six faults came from that reading (G1 to G6), and a reading of that section against the built circuits found five more (H1 to H5). Runs of a supply drop and a slow ramp outside the benches found one more, in the documents (I1). Figures are from the extracted core in the CI run named in README.md unless they say otherwise.
+The strong-input work was read again against the plan's revised section on range and recovery. Six faults came from that reading (G1 to G6), and a reading of that section against the built circuits found five more (H1 to H5). Runs of the extracted core with a supply drop and a slow ramp, outside the benches, found one more, in the documents (I1). Figures are from the extracted core in the CI run named in README.md unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
