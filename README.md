@@ -55,7 +55,7 @@ From `.ci/run` on a clean clone of commit b00c99b in /tmp with an empty HOME, wh
 
 decode_strong, fall_margin_strong and strong_rest are the project's rows for the short frame at -20 dBm. With the comparator's lift the frame decodes at tt and fast_hot and reads one bit wrong at slow_cold. The three rows stand in signoff/pending as pending rows with their best figures, not as out of reach: the second half of the fix, a switched capacitor that keeps the amplifier's loop closed, works on the schematic but its drawing took band_high below the specification at slow_cold, so it waits on the branch `range` (doc/design_notes.rst, "A switched C3 kept the loop closed but loaded out when drawn").
 
-In that CI run `powerup` stopped at fast_hot on a time step too small at rf, 1.51 ms into its run, as the release of rst stopped it before (doc/design_notes.rst, "The release of rst stopped the power-up run"), so powerup_quiet and powerup_settled had no value and signoff/denvo.toml ended SIGNOFF FAIL with that error and the three pending rows above. The three block configurations ended SIGNOFF PASS. No ../shared stood beside that clone, so its lock checks were not applicable. CI ran again on a clean clone of ef917f2, which changed only the documents, and exited 0 in 4589 s. powerup stopped at the same point, its two rows and the three strong-frame rows stood open with the figures of signoff/pending, and signoff/denvo.toml ended SIGNOFF OPEN. The table above is not rewritten from that run. S11, the areas, the bit-error curve and the results of the runs outside CI are in doc/datasheet.rst.
+In that CI run `powerup` stopped at fast_hot on a time step too small at rf, 1.51 ms into its run, as the release of rst stopped it before (doc/design_notes.rst, "The release of rst stopped the power-up run"), so powerup_quiet and powerup_settled had no value and signoff/denvo.toml ended SIGNOFF FAIL with that error and the three pending rows above. The three block configurations ended SIGNOFF PASS. No ../shared stood beside that clone, so its lock checks were not applicable. CI ran again on a clean clone of b062f63, which changed only the documents, with ../shared beside it, and exited 0 in 5698 s. The lock checks passed in all four configurations. powerup stopped at the same point, its two rows and the three strong-frame rows stood open with the figures of signoff/pending, signoff/denvo.toml ended SIGNOFF OPEN and the three block configurations SIGNOFF PASS. The table above is not rewritten from that run. S11, the areas, the bit-error curve and the results of the runs outside CI are in doc/datasheet.rst.
 
 ## Running it
 
